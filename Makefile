@@ -1,0 +1,52 @@
+# squall-sampler builds
+
+ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+BUILD := $(ROOT)/build
+ENCODER_DIR := $(BUILD)/encoder
+ENCODER_SOURCES := $(ROOT)/rtl/encoder.sv $(ROOT)/rtl/encoder_cosim.sv
+
+# Keep the tools away from the caller's home and terminal settings
+export HOME := $(BUILD)/home
+export TMPDIR := /tmp
+
+PYTHON ?= python3
+CONVERTER_RUN := $(BUILD)/signoff/squall.sim.converter/spec/converter/typical
+
+.PHONY: all encoder test converter signoff clean
+
+all: encoder
+
+encoder: $(ENCODER_DIR)/encoder_cosim.so
+
+# Build the d_cosim library with the vlnggen script of ngspice
+# The script names its library after the first source that ends in .v, so
+# the wrapper is linked under that name and Verilator is told to read
+# SystemVerilog.
+$(ENCODER_DIR)/encoder_cosim.so: $(ENCODER_SOURCES)
+	@echo "Building the encoder library for d_cosim"
+	rm -rf $(ENCODER_DIR)
+	mkdir -p $(ENCODER_DIR) $(HOME)
+	ln -s $(ROOT)/rtl/encoder_cosim.sv $(ENCODER_DIR)/encoder_cosim.v
+	cd $(ENCODER_DIR) && ngspice -n vlnggen -- -sv --top-module encoder_cosim \
+		--build-jobs 2 $(ROOT)/rtl/encoder.sv encoder_cosim.v \
+		< /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat $(ENCODER_DIR)/vlnggen.log; exit 1; }
+	@echo "Wrote $@"
+
+# Run the unit tests of the measurement code
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Run the converter at typical and plot its spectrum
+converter: encoder
+	signoff sim signoff/squall.toml converter --corner typical
+	$(PYTHON) -m squall.plot $(CONVERTER_RUN) $(BUILD)/converter_spectrum.png
+
+# Run every check of every configuration
+signoff: encoder
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)/encoder $(BUILD)/home

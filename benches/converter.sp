@@ -1,0 +1,51 @@
+squall-sampler converter, 809.375 MHz full-scale tone
+.include ../cells/flash.sp
+
+.param period=5n fin=809.375e6 vcm_in=0.40 peak=0.2
+* record: 64 samples from the CLK fall at 12.5 ns, read until 342.5 ns
+
+* supply and references
+vdd vdd 0 {vdd}
+vrefp refp_source 0 1.30
+rrefp refp_source vrefp 10
+vrefn refn_source 0 0.90
+rrefn refn_source vrefn 10
+iibias 0 ibias 20u
+
+* input tone, 50 ohm per side
+vinp inp_source 0 sin({vcm_in} {peak} {fin})
+rinp inp_source inp 50
+vinn inn_source 0 sin({vcm_in} {-peak} {fin})
+rinn inn_source inn 50
+
+* sample clock falls at 2.5 ns + k*5 ns
+vclk clk_source 0 pulse(0 {vdd} 0 50p 50p 2.45n {period})
+rclk clk_source clk 50
+vrst rst_source 0 pulse(0 {vdd} 4n 50p 50p 1 2)
+rrst rst_source rst_n 50
+
+xdut inp inn vrefp vrefn ibias clk rst_n d3 d2 d1 d0 vdd 0 flash
+
+.save v(d3) v(d2) v(d1) v(d0) v(xdut.outp) v(xdut.outn) v(xdut.lat) v(xdut.trk)
+.save v(vdd) v(vrefp) v(vrefn) v(ibias) i(vdd) i(vrefp) i(vrefn)
+.tran 5p 342.5n 0 10p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata converter.txt v(d3) v(d2) v(d1) v(d0) v(xdut.outp) v(xdut.outn) v(xdut.lat) v(xdut.trk)
+
+* power into every pin over the record
+let supply = -v(vdd)*i(vdd) - v(vrefp)*i(vrefp) - v(vrefn)*i(vrefn) + v(ibias)*20u
+meas tran power_w avg supply from=12.5n to=342.5n
+meas tran vdd_level find v(vdd) at=12.5n
+let power_mw = power_w*1e3
+
+echo "first_sample_ns = 12.5"
+echo "period_ns = 5"
+echo "samples = 64"
+echo "vdd = $&vdd_level"
+echo "power_mw = $&power_mw"
+.endc
+.end

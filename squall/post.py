@@ -1,0 +1,132 @@
+"""Post-processing of the converter, tha and startup benches."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .settling import settle_time
+from .spectrum import sfdr_db, sndr_db
+from .waves import MeasurementError, need, read_figures, read_wrdata, sample_at
+
+SIGNAL_BIN = 3
+LATENCY_CYCLES = 2
+BITS = ("d3", "d2", "d1", "d0")
+
+
+def crossings(time, values, level, rising=True):
+    """Times at which a waveform crosses a level in one direction, interpolated."""
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def record_instants(figures, delay_ns):
+    """Read instants of every sample of the record, delay_ns after its sampling edge."""
+    first = need(figures, "first_sample_ns")
+    period = need(figures, "period_ns")
+    count = int(need(figures, "samples"))
+    if count < 8 or period <= 0:
+        raise MeasurementError(f"a record of {count} samples at {period} ns cannot be analysed")
+    return (first + delay_ns + period * np.arange(count)) * 1e-9
+
+
+def codes_from_bits(levels, vdd):
+    """Binary codes from the analog levels of the output bits, which must be full swing."""
+    codes = np.zeros(len(levels[0]), dtype=int)
+    for level in levels:
+        level = np.asarray(level)
+        middle = (level > 0.2 * vdd) & (level < 0.8 * vdd)
+        if middle.any():
+            raise MeasurementError(f"an output bit reads {level[middle][0]:.3f} V, between the logic levels")
+        codes = 2 * codes + (level > 0.5 * vdd)
+    return codes
+
+
+def read_converter(folder, figures):
+    """Waveforms of a converter run and its codes, read mid-cycle two cycles after each sample."""
+    names = list(BITS) + ["outp", "outn", "lat", "trk"]
+    time, waves = read_wrdata(folder / "converter.txt", names)
+    instants = record_instants(figures, (LATENCY_CYCLES + 0.5) * need(figures, "period_ns"))
+    levels = [sample_at(time, waves[bit], instants) for bit in BITS]
+    return time, waves, codes_from_bits(levels, need(figures, "vdd"))
+
+
+def converter(folder, figures):
+    time, waves, codes = read_converter(folder, figures)
+    vdd = need(figures, "vdd")
+    period = need(figures, "period_ns")
+    print(f"codes: {' '.join(str(code) for code in codes)}")
+    sndr = sndr_db(codes - 7.5, SIGNAL_BIN)
+
+    # settling of the held output at each latch edge against the end of the hold
+    lat_rise = crossings(time, waves["lat"], vdd / 2, rising=True)
+    trk_rise = crossings(time, waves["trk"], vdd / 2, rising=True)
+    samples = record_instants(figures, 0.0)
+    held = waves["outp"] - waves["outn"]
+    errors = []
+    for start in samples:
+        lat = lat_rise[(lat_rise > start) & (lat_rise < start + period * 1e-9)]
+        trk = trk_rise[(trk_rise > start) & (trk_rise < start + period * 1e-9)]
+        if lat.size != 1 or trk.size != 1 or trk[0] <= lat[0]:
+            raise MeasurementError(f"no single latch edge before tracking in the cycle at {start * 1e9:.2f} ns")
+        at_latch, at_end = sample_at(time, held, [lat[0], trk[0] - 50e-12])
+        errors.append(abs(at_latch - at_end))
+    return {
+        "sndr_db": sndr,
+        "latency_cycles": LATENCY_CYCLES,
+        "settling_error_mv": 1e3 * max(errors),
+    }
+
+
+def tha(folder, figures):
+    time, waves = read_wrdata(folder / "held.txt", ["outp", "outn"])
+    instants = record_instants(figures, need(figures, "read_delay_ns"))
+    held = sample_at(time, waves["outp"] - waves["outn"], instants)
+    return {"sfdr_db": sfdr_db(held, SIGNAL_BIN)}
+
+
+def startup(folder, figures):
+    names = ["outp", "outn", "wellp", "welln"]
+    time, waves = read_wrdata(folder / "startup.txt", names)
+    reference_time, reference = read_wrdata(folder / "reference.txt", names)
+    period = need(figures, "period_ns") * 1e-9
+    first = need(figures, "first_read_ns") * 1e-9
+    band = need(figures, "band_mv") * 1e-3
+    end = min(time[-1], reference_time[-1])
+    instants = np.arange(first, end, period)
+    if instants.size < 2:
+        raise MeasurementError("the runs hold fewer than two reads")
+    values = [sample_at(time, waves[name], instants) for name in names]
+    targets = [sample_at(reference_time, reference[name], instants) for name in names]
+    return {"settle_ns": 1e9 * settle_time(instants, values, targets, band)}
+
+
+BENCHES = {"converter": converter, "tha": tha, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m squall.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"post {argv[0]}: reading {folder}")
+    try:
+        results = BENCHES[argv[0]](folder, read_figures(folder / "run.log"))
+    except MeasurementError as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,212 @@
+"""Tests of the measurement code."""
+
+import numpy as np
+import pytest
+
+from squall import post
+from squall.settling import settle_time
+from squall.spectrum import sfdr_db, sndr_db
+from squall.waves import MeasurementError, read_figures, read_wrdata, sample_at
+
+N = 64
+BIN = 3
+
+
+def tone(amplitude, cycles, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * cycles * np.arange(N) / N + phase)
+
+
+# spectra
+
+def test_sndr_of_a_tone_with_one_spur():
+    record = tone(1.0, BIN) + tone(0.1, 11)
+    assert sndr_db(record, BIN) == pytest.approx(20.0, abs=0.01)
+
+
+def test_sndr_counts_every_spur_and_ignores_dc():
+    record = 0.7 + tone(1.0, BIN) + tone(0.1, 11) + tone(0.1, 20, 0.3)
+    assert sndr_db(record, BIN) == pytest.approx(20.0 - 10 * np.log10(2), abs=0.01)
+
+
+def test_sndr_of_an_ideal_four_bit_quantizer():
+    # full-scale sine into 16 levels of 1/8 each: about 25.8 dB in long records
+    codes = np.clip(np.floor(tone(1.0, BIN) * 8 + 8), 0, 15)
+    assert 24.5 < sndr_db(codes - 7.5, BIN) < 27.5
+
+
+@pytest.mark.parametrize("spurs", [((9, 0.01), (15, 0.003)), ((9, 0.003), (15, 0.01))])
+def test_sfdr_picks_the_largest_spur_in_either_order(spurs):
+    record = tone(1.0, BIN) + sum(tone(amplitude, cycles) for cycles, amplitude in spurs)
+    assert sfdr_db(record, BIN) == pytest.approx(40.0, abs=0.01)
+
+
+def test_spectra_reject_short_or_broken_records():
+    with pytest.raises(MeasurementError):
+        sndr_db(np.ones(4), 1)
+    with pytest.raises(MeasurementError):
+        sfdr_db(np.full(N, np.nan), BIN)
+    with pytest.raises(MeasurementError):
+        sndr_db(np.zeros(N), BIN)
+    with pytest.raises(MeasurementError):
+        sndr_db(tone(1.0, BIN), 40)
+
+
+# waveforms
+
+def test_read_wrdata_with_a_time_column_per_vector(tmp_path):
+    path = tmp_path / "a.txt"
+    path.write_text("0 1 0 2\n1e-9 3 1e-9 4\n2e-9 5 2e-9 6\n")
+    time, values = read_wrdata(path, ["x", "y"])
+    assert list(time) == [0, 1e-9, 2e-9]
+    assert list(values["y"]) == [2, 4, 6]
+
+
+def test_read_wrdata_with_one_time_column_and_names(tmp_path):
+    path = tmp_path / "a.txt"
+    path.write_text("time v(x) v(y)\n0 1 2\n1e-9 3 4\n")
+    _, values = read_wrdata(path, ["x", "y"])
+    assert list(values["x"]) == [1, 3]
+
+
+@pytest.mark.parametrize("text", [
+    "0 1 0 2\n1e-9 3 garbage 4\n",
+    "0 1 0 2\n1e-9 3 1e-9\n",
+    "0 1 0 2\n",
+    "0 1 0 2\n0 3 0 4\n",
+    "0 1 1 1 1\n1e-9 2 2 2 2\n",
+])
+def test_read_wrdata_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "a.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, ["x", "y"])
+
+
+def test_read_wrdata_rejects_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "none.txt", ["x"])
+
+
+def test_read_figures_takes_the_last_value(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("gain = 0.5\nnoise\ngain = 0.98\nbad = nan\n")
+    assert read_figures(path) == {"gain": 0.98}
+
+
+def test_sample_at_refuses_instants_outside_the_record():
+    with pytest.raises(MeasurementError):
+        sample_at(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [1.5])
+
+
+def test_crossings_tell_rising_from_falling_edges():
+    time = np.arange(0, 10.0, 0.5)
+    square = np.where((time % 4) < 2, 0.0, 1.0)
+    rising = post.crossings(time, square, 0.5, rising=True)
+    falling = post.crossings(time, square, 0.5, rising=False)
+    assert rising == pytest.approx([1.75, 5.75, 9.75][: rising.size])
+    assert falling == pytest.approx([3.75, 7.75][: falling.size])
+
+
+def test_codes_from_bits_put_the_msb_first():
+    levels = [np.array([1.8, 0.0]), np.array([0.0, 0.0]), np.array([0.0, 1.8]), np.array([0.0, 1.8])]
+    assert list(post.codes_from_bits(levels, 1.8)) == [8, 3]
+
+
+def test_codes_from_bits_reject_a_level_between_rails():
+    with pytest.raises(MeasurementError):
+        post.codes_from_bits([np.array([0.9])] * 4, 1.8)
+
+
+# settling
+
+def decay(instants, start, tau):
+    return start * np.exp(-instants / tau)
+
+
+def test_settle_time_of_an_exponential():
+    instants = np.arange(0, 3000e-9, 5e-9)
+    wave = decay(instants, 1.0, 100e-9)
+    settled = settle_time(instants, [wave], [np.zeros_like(wave)], 0.0125)
+    # 1 V decays into 12.5 mV after 100 ns * ln(80) = 438 ns; the last read outside is at 435 ns
+    assert settled == pytest.approx(435e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_settle_time_takes_the_slowest_waveform_in_either_order(order):
+    instants = np.arange(0, 3000e-9, 5e-9)
+    waves = [decay(instants, 1.0, 100e-9), decay(instants, 1.0, 200e-9)]
+    if order:
+        waves.reverse()
+    zeros = [np.zeros_like(instants)] * 2
+    assert settle_time(instants, waves, zeros, 0.0125) == pytest.approx(875e-9, abs=1e-12)
+
+
+def test_settle_time_against_a_nonzero_reference_with_a_negative_error():
+    instants = np.arange(0, 2000e-9, 5e-9)
+    reference = np.full_like(instants, 1.2)
+    wave = reference - decay(instants, 1.0, 100e-9)
+    assert settle_time(instants, [wave], [reference], 0.0125) == pytest.approx(435e-9, abs=1e-12)
+
+
+def test_settle_time_fails_when_the_end_values_differ():
+    instants = np.arange(0, 3000e-9, 5e-9)
+    stuck = np.full_like(instants, 0.3)
+    with pytest.raises(MeasurementError):
+        settle_time(instants, [stuck], [np.zeros_like(stuck)], 0.0125)
+
+
+def test_settle_time_fails_for_a_slow_tail():
+    # a 10 us time constant is far from settled at 3 us
+    instants = np.arange(0, 3000e-9, 5e-9)
+    slow = decay(instants, 1.0, 10e-6)
+    with pytest.raises(MeasurementError):
+        settle_time(instants, [slow], [np.zeros_like(slow)], 0.0125)
+
+
+# post scripts on synthetic runs
+
+def write_run_log(folder, **figures):
+    (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_tha_post_finds_the_sfdr_of_held_samples(tmp_path):
+    period, first, delay = 5.0, 10.0, 2.3
+    time = np.arange(0, (first + 70 * period) * 1e-9, 0.05e-9)
+    # a staircase that holds each sample for a whole period
+    index = np.clip(np.floor((time * 1e9 - first) / period), 0, N - 1)
+    held = tone(0.4, BIN)[index.astype(int)] + tone(0.004, 7)[index.astype(int)]
+    data = np.column_stack([time, 1.1 + held / 2, time, 1.1 - held / 2])
+    np.savetxt(tmp_path / "held.txt", data)
+    write_run_log(tmp_path, first_sample_ns=first, period_ns=period, samples=N, read_delay_ns=delay)
+    results = post.tha(tmp_path, read_figures(tmp_path / "run.log"))
+    assert results["sfdr_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_startup_post_measures_against_the_reference_run(tmp_path):
+    time = np.arange(0, 3000e-9, 0.1e-9)
+    reference = np.full_like(time, 1.1)
+    ramped = reference - decay(time, 1.0, 100e-9)
+    columns = [time]
+    for _ in range(4):
+        columns.append(ramped)
+    np.savetxt(tmp_path / "startup.txt", np.column_stack(columns))
+    np.savetxt(tmp_path / "reference.txt", np.column_stack([time] + [reference] * 4))
+    write_run_log(tmp_path, period_ns=5, first_read_ns=2.3, band_mv=12.5)
+    results = post.startup(tmp_path, read_figures(tmp_path / "run.log"))
+    assert results["settle_ns"] == pytest.approx(437.3, abs=0.01)
+
+
+def test_startup_post_fails_without_the_reference(tmp_path):
+    time = np.arange(0, 100e-9, 1e-9)
+    np.savetxt(tmp_path / "startup.txt", np.column_stack([time] * 5))
+    write_run_log(tmp_path, period_ns=5, first_read_ns=2.3, band_mv=12.5)
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path, read_figures(tmp_path / "run.log"))
+
+
+def test_post_main_exits_non_zero_on_a_missing_deck_figure(tmp_path, monkeypatch, capsys):
+    np.savetxt(tmp_path / "held.txt", np.column_stack([np.arange(3.0)] * 3))
+    (tmp_path / "run.log").write_text("period_ns = 5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tha"]) == 1
+    assert "printed no" in capsys.readouterr().err
