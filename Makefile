@@ -14,6 +14,7 @@ CONVERTER_RUN := $(BUILD)/signoff/squall.sim.converter/spec/converter/typical
 
 .PHONY: all encoder test converter signoff clean
 
+
 all: encoder
 
 encoder: $(ENCODER_DIR)/encoder_cosim.so
@@ -33,12 +34,18 @@ $(ENCODER_DIR)/encoder_cosim.so: $(ENCODER_SOURCES)
 	test -f $@ || { cat $(ENCODER_DIR)/vlnggen.log; exit 1; }
 	@echo "Wrote $@"
 
+# Install the Python packages once
+$(BUILD)/python.stamp: requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
 # Run the unit tests of the measurement code
-test:
+test: $(BUILD)/python.stamp
 	$(PYTHON) -m pytest -q tests
 
 # Run the converter at typical and plot its spectrum
-converter: encoder
+converter: encoder $(BUILD)/python.stamp
 	signoff sim signoff/squall.toml converter --corner typical
 	$(PYTHON) -m squall.plot $(CONVERTER_RUN) $(BUILD)/converter_spectrum.png
 

@@ -2,13 +2,14 @@ squall-sampler converter, 809.375 MHz full-scale tone
 .include ../cells/flash.sp
 
 .param period=5n fin=809.375e6 vcm_in=0.40 peak=0.2
+.param vref_bottom=0.70 vref_top=1.10
 * record: 64 samples from the CLK fall at 12.5 ns, read until 342.5 ns
 
 * supply and references
 vdd vdd 0 {vdd}
-vrefp refp_source 0 1.30
+vrefp refp_source 0 {vref_top}
 rrefp refp_source vrefp 10
-vrefn refn_source 0 0.90
+vrefn refn_source 0 {vref_bottom}
 rrefn refn_source vrefn 10
 iibias 0 ibias 20u
 

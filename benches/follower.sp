@@ -4,24 +4,26 @@ Self-biased follower gain and headroom
 .include ../cells/preamp.sp
 .include ../cells/ladder.sp
 
-* supplies, the tha and the bias on their own sources for power
+.param vcm_in=0.4
+
+* power the tha and the bias separately
 vsup vdd 0 {vdd}
 vsup_tha vdd_tha 0 {vdd}
 vsup_bias vdd_bias 0 {vdd}
 vgnd vss 0 0
 iref vdd_bias ibias 20u
 
-* references
+* set the ladder ends
 vrefp vrefp 0 1.3
 vrefn vrefn 0 0.9
 
-* inputs at the common mode through 50 ohm, differential ac
-vinp sigp 0 dc 0.4 ac 0.5
-vinn sign 0 dc 0.4 ac 0.5 180
+* drive the inputs through 50 ohm
+vinp sigp 0 dc {vcm_in} ac 0.5
+vinn sign 0 dc {vcm_in} ac 0.5 180
 rsrcp sigp inp 50
 rsrcn sign inn 50
 
-* track held on through 50 ohm
+* hold track on through 50 ohm
 vtrk trk_drive 0 {vdd}
 vtrkb trkb_drive 0 0
 rtrk trk_drive trk 50
@@ -31,7 +33,7 @@ xdut inp inn outp outn trk trk_b vbp vdd_tha vss tha
 xbias ibias vbp vdd_bias vss bias
 xladder vrefn vrefp tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
 
-* preamp load, taps k and 16-k
+* load with the preamps, taps k and 16-k
 xpre0 outp outn vrefn vrefp pre0p pre0n ibias vdd vss preamp
 xpre1 outp outn tap1 tap15 pre1p pre1n ibias vdd vss preamp
 xpre2 outp outn tap2 tap14 pre2p pre2n ibias vdd vss preamp
@@ -51,60 +53,60 @@ xpre15 outp outn tap15 tap1 pre15p pre15n ibias vdd vss preamp
 xpre16 outp outn vrefp vrefn pre16p pre16n ibias vdd vss preamp
 
 .control
+* measure the operating point
 op
 let vout_cm = (v(outp) + v(outn))/2
 let msf_vsg = v(outp) - v(xdut.holdp)
-let sd_sfp = v(outp)
-let sd_sfn = v(outn)
-let vdsat_sfp = abs(@m.xdut.xsfp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let vdsat_sfn = abs(@m.xdut.xsfn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let vdsat_csp = abs(@m.xdut.xcsrcp.msky130_fd_pr__pfet_01v8[vdsat])
-let vdsat_csn = abs(@m.xdut.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat])
-let msf_p = v(outp) - vdsat_sfp
-let msf_n = v(outn) - vdsat_sfn
-let mcs_p = v(vdd_tha) - v(outp) - vdsat_csp
-let mcs_n = v(vdd_tha) - v(outn) - vdsat_csn
-let msf_margin_mv = 1000*min(msf_p, msf_n)
-let mcs_margin_mv = 1000*min(mcs_p, mcs_n)
+let sf_p = v(outp) - abs(@m.xdut.xsfp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sf_n = v(outn) - abs(@m.xdut.xsfn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cs_p = v(vdd_tha) - v(outp) - abs(@m.xdut.xcsrcp.msky130_fd_pr__pfet_01v8[vdsat])
+let cs_n = v(vdd_tha) - v(outn) - abs(@m.xdut.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat])
+let msf_margin_mv = 1000*min(sf_p, sf_n)
+let mcs_margin_mv = 1000*min(cs_p, cs_n)
 let tha_power_mw = -1000*v(vdd_tha)*i(vsup_tha)
-let bias_power_mw = -1000*v(vdd_bias)*(i(vsup_bias))
-let i_sf = @m.xdut.xsfp.msky130_fd_pr__pfet_01v8_lvt[id]
-let gm_sf = @m.xdut.xsfp.msky130_fd_pr__pfet_01v8_lvt[gm]
-let gds_sf = @m.xdut.xsfp.msky130_fd_pr__pfet_01v8_lvt[gds]
-let gds_cs = @m.xdut.xcsrcp.msky130_fd_pr__pfet_01v8[gds]
-let gm_x = @m.xdut.xextp.msky130_fd_pr__pfet_01v8[gm]
-let gds_x = @m.xdut.xextp.msky130_fd_pr__pfet_01v8[gds]
-print i_sf gm_sf gds_sf gds_cs gm_x gds_x vdsat_sfp vdsat_csp v(xdut.wellp) v(outp) v(xdut.holdp) v(vbp) v(ibias) v(xdut.gatep)
+let bias_power_mw = -1000*v(vdd_bias)*i(vsup_bias)
 echo "vout_cm = $&vout_cm"
 echo "msf_vsg = $&msf_vsg"
 echo "msf_margin_mv = $&msf_margin_mv"
 echo "mcs_margin_mv = $&mcs_margin_mv"
 echo "tha_power_mw = $&tha_power_mw"
 echo "bias_power_mw = $&bias_power_mw"
+let common = v(sigp)
+let swing_low = common - 0.2
+let swing_high = common + 0.2
+set common_mode = $&common
+set low_level = $&swing_low
+set high_level = $&swing_high
 
+* measure the gain at 10 MHz
 ac lin 1 10meg 10meg
 let gain = mag(v(outp) - v(outn))/mag(v(inp) - v(inn))
 echo "gain = $&gain"
 
-ac dec 50 1meg 10g
-let hold_gain = mag(v(outp) - v(outn))/mag(v(xdut.holdp) - v(xdut.holdn))
-meas ac f3db when hold_gain=0.70710678 fall=1
-let tau_ns = 1e9/(2*pi*f3db)
-echo "tau_ns = $&tau_ns"
-
-alter @vinp[dc] = 0.2
-alter @vinn[dc] = 0.6
+* measure one half at both ends of full scale
+* Each end is an operating point of its own with an ac run on it, because Cc opens at DC
+* and a plain DC sweep would leave out the extra device.
+alter @vinp[dc] = $low_level
+alter @vinn[dc] = $high_level
 ac lin 1 10meg 10meg
 let gain_low = mag(v(outp))/mag(v(inp))
 echo "gain_low = $&gain_low"
-alter @vinp[dc] = 0.6
-alter @vinn[dc] = 0.2
+alter @vinp[dc] = $high_level
+alter @vinn[dc] = $low_level
 ac lin 1 10meg 10meg
 let gain_high = mag(v(outp))/mag(v(inp))
 echo "gain_high = $&gain_high"
 
-alter @vinp[dc] = 0.4
-alter @vinn[dc] = 0.4
+* measure Ron x Cs at the top of the swing
+let ron_cs_ps = 1e12*@c.xdut.xcsp.c1[capacitance]/@m.xdut.xswp.msky130_fd_pr__nfet_01v8[gds]
+echo "ron_cs_ps = $&ron_cs_ps"
+
+* drive INN alone for the cross-coupling
+* With INP held, outp moves only through the coupling from outn, so the ratio is the
+* gain of one path. The loop through both halves is the product of two such paths,
+* so while this ratio is below 1 it bounds the loop gain from above.
+alter @vinp[dc] = $common_mode
+alter @vinn[dc] = $common_mode
 alter @vinp[acmag] = 0
 ac lin 1 10meg 10meg
 let loop_gain = mag(v(outp))/mag(v(outn))

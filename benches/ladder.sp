@@ -5,34 +5,34 @@ Ladder and preamplifier DC bench
 .include ../cells/latch.sp
 .include ../cells/bias.sp
 
-* Set the follower common mode from the corner supply: slow 1.71 V, typical 1.8 V, fast 1.89 V
-.param vcm = {vdd < 1.75 ? 1.25 : (vdd > 1.85 ? 0.98 : 1.10)}
+* Set the follower common mode of the corner, from the follower bench (1.71 V slow, 1.8 V typical, 1.89 V fast)
+.param vcm = {vdd < 1.75 ? 1.08 : (vdd > 1.85 ? 0.72 : 0.89)}
 .param vdiff = 0
 
-* supplies and bias
+* supply and bias
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias vdd ibias 20u
 xbias ibias vbp vdd vss bias
 
-* references through their source resistance
-vrefn refn_src 0 0.9
-rrefn refn_src t0 50
-vrefp refp_src 0 1.3
-rrefp refp_src t16 50
+* drive the ladder ends through 10 ohm reference buffers
+vrefn refn_src 0 0.70
+rrefn refn_src t0 10
+vrefp refp_src 0 1.10
+rrefp refp_src t16 10
 xladder t0 t16 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss ladder
 
-* follower outputs through 50 ohm
+* stand in for the follower outputs
 vinp inp_src 0 dc {vcm+vdiff/2} ac 0.5
 vinn inn_src 0 dc {vcm-vdiff/2} ac 0.5 180
 rinp inp_src outp 50
 rinn inn_src outn 50
 
-* latch clock held low
+* hold the latches in reset
 vclk clk_src 0 0
 rclk clk_src clk 50
 
-* preamps 1 to 15 with their latches, dummies on the ladder ends
+* load the ladder with 15 channels and the two dummies
 xpre1 outp outn t1 t15 pp1 pn1 ibias vdd vss preamp
 xlat1 pp1 pn1 clk q1 vdd vss latch
 xpre2 outp outn t2 t14 pp2 pn2 ibias vdd vss preamp
@@ -70,7 +70,7 @@ xdummy16 outp outn t16 t0 pp16 pn16 ibias vdd vss preamp
 
 .control
 
-* find the taps
+* read the thresholds
 op
 let thr = vector(16)
 let thr[0] = v(t0) - v(t16)
@@ -89,6 +89,7 @@ let thr[12] = v(t12) - v(t4)
 let thr[13] = v(t13) - v(t3)
 let thr[14] = v(t14) - v(t2)
 let thr[15] = v(t15) - v(t1)
+* Take each LSB as the step from the threshold below it, the first one from the dummy's taps 0 and 16.
 let lsb = 1000*(thr[1,15] - thr[0,14])
 let lsb_min_mv = vecmin(lsb)
 let lsb_max_mv = vecmax(lsb)
@@ -97,7 +98,7 @@ echo "lsb_min_mv = $&lsb_min_mv"
 echo "lsb_max_mv = $&lsb_max_mv"
 echo "ladder_ua = $&ladder_ua"
 
-* hold the thresholds across the resets
+* keep the thresholds across the resets
 let vd = thr[1]
 set vd1 = $&vd
 let vd = thr[8]

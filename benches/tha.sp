@@ -5,23 +5,27 @@ Track-and-hold held output at 809.375 MHz
 .include ../cells/preamp.sp
 .include ../cells/ladder.sp
 
-* supplies
+.param vcm_in=0.4 full_scale=0.2
+
+* power the blocks
 vsup vdd 0 {vdd}
 vsup_tha vdd_tha 0 {vdd}
 vgnd vss 0 0
 iref vdd ibias 20u
 
-* references
+* set the ladder ends
 vrefp vrefp 0 1.3
 vrefn vrefn 0 0.9
 
-* clock through 50 ohm, sample on its falling edges from 2.5 ns
+* clock through 50 ohm, falling from 2.5 ns
 vclk clk_drive 0 pulse({vdd} 0 2.5n 50p 50p 2.45n 5n)
 rclk clk_drive clk 50
 
-* coherent tone, 3 cycles in 64 samples, full scale
-vinp sigp 0 sin(0.4 0.2 809.375meg 0 0 0)
-vinn sign 0 sin(0.4 -0.2 809.375meg 0 0 0)
+* drive a coherent tone through 50 ohm
+vcmp sigp tonep dc {vcm_in}
+vcmn sign tonen dc {vcm_in}
+vtonep tonep 0 sin(0 {full_scale} 809.375meg 0 0 0)
+vtonen tonen 0 sin(0 {-full_scale} 809.375meg 0 0 0)
 rsrcp sigp inp 50
 rsrcn sign inn 50
 
@@ -30,7 +34,7 @@ xdut inp inn outp outn trk trk_b vbp vdd_tha vss tha
 xbias ibias vbp vdd vss bias
 xladder vrefn vrefp tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
 
-* preamp load, taps k and 16-k
+* load with the preamps, taps k and 16-k
 xpre0 outp outn vrefn vrefp pre0p pre0n ibias vdd vss preamp
 xpre1 outp outn tap1 tap15 pre1p pre1n ibias vdd vss preamp
 xpre2 outp outn tap2 tap14 pre2p pre2n ibias vdd vss preamp
@@ -49,25 +53,97 @@ xpre14 outp outn tap14 tap2 pre14p pre14n ibias vdd vss preamp
 xpre15 outp outn tap15 tap1 pre15p pre15n ibias vdd vss preamp
 xpre16 outp outn vrefp vrefn pre16p pre16n ibias vdd vss preamp
 
-.save v(outp) v(outn) v(trk) v(vdd_tha)
+.save v(outp) v(outn) v(trk) v(vdd_tha) v(tonep)
 .save @m.xdut.xcsrcp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
-* run two cycles, then the 64-sample record
+* run two cycles, then record 64 samples
 tran 10p 335n 0 10p
 let half = v(vdd_tha)[0]/2
+let full_scale_dc = vecmax(v(tonep))
+set half_level = $&half
+set full_scale_level = $&full_scale_dc
+let first_edge = -1
 meas tran first_edge when v(trk)=$&half fall=3
-let first_sample_ns = 1e9*first_edge
-echo "first_sample_ns = $&first_sample_ns"
+if first_edge > 0
+  let first_sample_ns = 1e9*first_edge
+  echo "first_sample_ns = $&first_sample_ns"
+end
 echo "period_ns = 5"
 echo "samples = 64"
 echo "read_delay_ns = 2.3"
 wrdata held.txt v(outp) v(outn)
 
-* smallest current source headroom over the record
+* find the least current source headroom
 let mcs_p = v(vdd_tha) - v(outp) - abs(@m.xdut.xcsrcp.msky130_fd_pr__pfet_01v8[vdsat])
 let mcs_n = v(vdd_tha) - v(outn) - abs(@m.xdut.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat])
 let mcs_margin_min_mv = 1000*min(vecmin(mcs_p), vecmin(mcs_n))
 echo "mcs_margin_min_mv = $&mcs_margin_min_mv"
+
+* estimate the settling time constant in hold
+* The error against the end of the hold is read 0.5 and 1 ns after each of the
+* first 8 sampling edges, and the sample with the largest error gives the figure.
+let held = v(outp) - v(outn)
+let error_best = 0
+let settle_tau_ns = -1
+let k = 0
+if first_edge < 0
+  let k = 8
+end
+while k < 8
+  let t_early = first_edge + k*5e-9 + 0.5e-9
+  let t_late = first_edge + k*5e-9 + 1e-9
+  let t_end = first_edge + k*5e-9 + 3.2e-9
+  meas tran v_early find held at=$&t_early
+  meas tran v_late find held at=$&t_late
+  meas tran v_end find held at=$&t_end
+  let error_early = abs(v_early - v_end)
+  let error_late = abs(v_late - v_end)
+  if error_early > error_best
+    let error_best = error_early
+    let settle_tau_ns = 0.5/ln(error_early/error_late)
+  end
+  let k = k + 1
+end
+if settle_tau_ns > 0
+  echo "settle_tau_ns = $&settle_tau_ns"
+end
+
+* measure the pedestal with a DC input
+* Each output steps from late in track to the read instant at the third sampling
+* edge. With the input at the common mode, pedestal_mv is the larger step of the two
+* halves. At full scale, pedestal_diff_mv is the step of the differential output.
+alter @vtonep[sin] = [ 0 0 809.375meg 0 0 0 ]
+alter @vtonen[sin] = [ 0 0 809.375meg 0 0 0 ]
+tran 10p 16n 0 10p
+let edge = -1
+meas tran edge when v(trk)=$half_level fall=3
+let t_before = edge - 0.2e-9
+let t_after = edge + 2.3e-9
+meas tran p_before find v(outp) at=$&t_before
+meas tran p_after find v(outp) at=$&t_after
+meas tran n_before find v(outn) at=$&t_before
+meas tran n_after find v(outn) at=$&t_after
+let step_p = p_after - p_before
+let step_n = n_after - n_before
+let pedestal_mv = 1000*max(abs(step_p), abs(step_n))
+if edge > 0
+  echo "pedestal_mv = $&pedestal_mv"
+end
+
+alter @vtonep[sin] = [ $full_scale_level 0 809.375meg 0 0 0 ]
+alter @vtonen[sin] = [ -$full_scale_level 0 809.375meg 0 0 0 ]
+tran 10p 16n 0 10p
+let edge = -1
+meas tran edge when v(trk)=$half_level fall=3
+let t_before = edge - 0.2e-9
+let t_after = edge + 2.3e-9
+let held_dc = v(outp) - v(outn)
+meas tran d_before find held_dc at=$&t_before
+meas tran d_after find held_dc at=$&t_after
+let pedestal_diff_mv = 1000*(d_after - d_before)
+if edge > 0
+  echo "pedestal_diff_mv = $&pedestal_diff_mv"
+end
 .endc
 .end

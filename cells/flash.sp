@@ -14,8 +14,6 @@ xclkgen clk trk trk_b lat enc_clk vdd vss clkgen
 
 * track-and-hold
 xtha inp inn outp outn trk trk_b vbp vdd vss tha
-cwire_outp outp vss 60f  $ estimated wire, bus past 17 preamps
-cwire_outn outn vss 60f  $ estimated wire, bus past 17 preamps
 
 * reference ladder
 xladder vrefn vrefp r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 vss ladder

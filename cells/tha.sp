@@ -1,45 +1,52 @@
 * Track-and-hold with self-biased followers
 .subckt tha inp inn outp outn trk trk_b vbp vdd vss
 
-* sampling switches
-Xswp holdp trk inp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16 $ Ron x Cs near 10 ps, hold node on the shared drain
-Xswn holdn trk inn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16 $ same as the p side
+* sample onto the hold nodes
+Xswp holdp trk inp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 pd=41.16 as=8.7 ps=61.74 $ Ron x Cs near 17 ps at the top of the swing at the slow corner, hold node on the inner drains
+Xswn holdn trk inn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 pd=41.16 as=8.7 ps=61.74 $ same as the p side
 
-* half-size dummies
-Xdmp holdp trk_b holdp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 pd=20.58 as=2.9 ps=20.58 $ takes back the half of the channel charge that lands on Cs
-Xdmn holdn trk_b holdn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 pd=20.58 as=2.9 ps=20.58 $ same as the p side
+* cancel the switch charge
+Xdmp holdp trk_b holdp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16 $ absorbs the half of the channel charge that lands on Cs
+Xdmn holdn trk_b holdn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16 $ same as the p side
 
-* hold capacitors
-Xcsp holdp vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ 150 fF, kT/C noise well below an LSB
-Xcsn holdn vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ same as the p side
+* hold the samples
+Xcsp holdp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 300 fF, twice the follower gate load it shares charge with
+Xcsn holdn vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ same as the p side
 
-* main followers
-Xsfp vss holdp outp wellp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 as=13.92 ad=11.6 ps=99.48 pd=82.9 $ gm near 3 mS for 0.25 ns into the preamp load
-Xsfn vss holdn outn welln sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 as=13.92 ad=11.6 ps=99.48 pd=82.9 $ same as the p side
+* buffer the held levels
+Xsfp vss holdp outp wellp sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 as=11.6 ad=9.28 ps=82.9 pd=66.32 $ gm near 1.8 mS into the preamps, shortest lvt length for the least gate charge
+Xsfn vss holdn outn welln sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 as=11.6 ad=9.28 ps=82.9 pd=66.32 $ same as the p side
 
-* follower current sources
-Xcsrcp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32 $ 160 uA, eight units of the bias diode
+* bias the followers
+Xcsrcp outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32 $ 200 uA, ten bias units, Vdsat near 0.16 V at the slow corner
 Xcsrcn outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32 $ same as the p side
 
-* extra devices, gate driven from the opposite half
-Xextp outp gatep vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ 17.5 uA, gm times coupling ratio equals the output conductance
-Xextn outn gaten vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ same as the p side
+* restore the follower gain
+Xextp outp gatep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 20 uA, gm times the coupling ratio equals the output conductance
+Xextn outn gaten vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ same as the p side
 
-* cross coupling, MIM in place of the published MOS capacitor for linearity
+* couple from the opposite half
+* MIM rather than the MOS capacitor of the published design, so the coupling ratio does not move with the swing.
 Xccp gatep outn sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 $ 320 fF against about 40 fF of gate, coupling ratio near 0.9
 Xccn gaten outp sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 $ same as the p side
 
-* gate bias of the extra devices
-Xrbp gatep vbp vss sky130_fd_pr__res_high_po w=0.35 l=220 $ 200 kohm, RC near 70 ns, settles at power-up and passes 9.375 MHz
-Xrbn gaten vbp vss sky130_fd_pr__res_high_po w=0.35 l=220 $ same as the p side
+* bias the extra device gates
+Xrbp gatep vbp vss sky130_fd_pr__res_high_po w=0.35 l=330 $ 300 kohm, about 110 ns with Cc, settles at power-up and passes 9.375 MHz
+Xrbn gaten vbp vss sky130_fd_pr__res_high_po w=0.35 l=330 $ same as the p side
 
-* replica followers for the wells
-Xrepp vss holdp wellp wellp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ one eighth of the main follower
-Xrepn vss holdn welln welln sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ same as the p side
-Xcrepp wellp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ 22.5 uA, current density of the main follower
-Xcrepn welln vbp vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ same as the p side
+* neutralize the follower gate charge
+* The follower lags an 809 MHz input in track, so its gate charge shifts as it settles in hold.
+* Each hold node takes that charge back from the opposite output.
+Xnp holdp outn sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ 70 fF, sets the held amplitude at 809 MHz to that of the input
+Xnn holdn outp sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ same as the p side
 
-* estimated parasitics
+* bias the wells from replicas
+Xrepp vss holdp wellp wellp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ one eighth of the main follower
+Xrepn vss holdn welln welln sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ same as the p side
+Xcrepp wellp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 as=3.19 ad=3.19 ps=22.58 pd=22.58 $ 27.5 uA, the current density of the main follower
+Xcrepn welln vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 as=3.19 ad=3.19 ps=22.58 pd=22.58 $ same as the p side
+
+* add estimated parasitics
 cwell_p wellp vss 40f $ estimated n-well junction of the main follower
 cwell_n welln vss 40f $ estimated n-well junction of the main follower
 cwire_outp outp vss 40f $ estimated wire along the preamp array

@@ -11,10 +11,12 @@ CHANNELS = range(1, 16)
 LSB_MV = 50.0
 SEARCH_SPAN_MV = 40.0
 RESOLUTION_MV = 0.05
-FOLLOWER_COMMON_MODE = {"typical": 1.10, "slow": 1.25, "fast": 0.98}
-REFERENCE_LOW = 0.90
-REFERENCE_HIGH = 1.30
+# follower output common mode of each corner, from the follower bench
+FOLLOWER_COMMON_MODE = {"typical": 0.89, "slow": 1.08, "fast": 0.72}
+REFERENCE_LOW = 0.70
+REFERENCE_HIGH = 1.10
 SOURCE_OHMS = 50
+REFERENCE_OHMS = 10
 CLOCK_PERIOD_NS = 5.0
 READ_AT_NS = 4.8
 ENVIRONMENT = ("CORNER", "PROCESS", "VDD", "TEMP", "SEED", "HEADER", "NETLIST", "DIR")
@@ -104,14 +106,15 @@ def decide(levels, vdd):
 
 
 def find_errors(text):
-    return [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "aborted" in line]
+    return [line for line in text.splitlines()
+            if re.match(r"\s*(error|fatal)\b", line, re.I) or "aborted" in line or "Timestep too small" in line]
 
 
 def deck(header, netlist, common_mode, channels):
     lines = ["Comparator trip-point search", f'.include "{header}"', f'.include "{netlist}"', ""]
     lines += ["* supplies and bias", "vdd vdd 0 {vdd}", "vss vss 0 0", "ibias vdd ibias 20u", "xbias ibias vbp vdd vss bias", ""]
-    lines += ["* ladder", f"vrefn refn_source 0 {REFERENCE_LOW}", f"rrefn refn_source t0 {SOURCE_OHMS}",
-              f"vrefp refp_source 0 {REFERENCE_HIGH}", f"rrefp refp_source t16 {SOURCE_OHMS}",
+    lines += ["* ladder", f"vrefn refn_source 0 {REFERENCE_LOW}", f"rrefn refn_source t0 {REFERENCE_OHMS}",
+              f"vrefp refp_source 0 {REFERENCE_HIGH}", f"rrefp refp_source t16 {REFERENCE_OHMS}",
               "xladder t0 t16 " + " ".join(f"t{k}" for k in range(1, 16)) + " vss ladder", ""]
     lines += ["* latch clock", f"vclk clk_source 0 pulse(0 {{vdd}} {CLOCK_PERIOD_NS / 2}n 50p 50p {CLOCK_PERIOD_NS / 2 - 0.05}n {CLOCK_PERIOD_NS}n)",
               f"rclk clk_source clk {SOURCE_OHMS}", ""]

@@ -1,0 +1,39 @@
+Porting notes
+=============
+
+squall-sampler ports the converter of "A sub-sampling 4-bit 1.056-GS/s flash ADC with a novel track and hold amplifier for an IR-UWB receiver" (Journal of Semiconductors 32(7), 2011, a 0.13 um design) to SKY130 at a fifth of its sample rate. The track-and-hold keeps the published self-biased follower. The blocks behind it are plainer. Each change and its reason is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Published design
+     - squall-sampler
+     - Reason
+   * - 1.056 GS/s, input near 4.2 GHz, m = 4
+     - 200 MS/s, input 809.375 MHz, m = 4
+     - The receiver's band is at 811 MHz. The sub-sampling ratio is kept, so the noise-aliasing and jitter arguments of the published design (section 2) carry over.
+   * - 0.13 um CMOS, 1.2 V
+     - SKY130 1.8 V devices, 1.71 to 1.89 V
+     - The kit on this project's machines. The follower and preamp pairs use the low-threshold devices (pfet_01v8_lvt, nfet_01v8_lvt) because the regular ones leave the current sources no headroom at the slow corner.
+   * - Follower well biased by small replica followers (section 3.1)
+     - Kept. Each main follower and each replica sits in its own n-well.
+     - The replica drives the well's nonlinear capacitance, so the main follower sees neither it nor the body effect.
+   * - Extra device whose gate is coupled from the other half through a MOS capacitor Cc (Fig. 4(b), equation (6))
+     - Kept, with a cap_mim_m3_1 for Cc and a res_high_po resistor to bias the gate
+     - The MIM capacitor is linear over the output swing and has no threshold to cross at the slow corner. The resistor sets the gate's time constant, which must pass the 9.375 MHz alias and still settle at power-up.
+   * - Current source of the follower
+     - Mirrored from IBIAS and saturated, separate from the extra device
+     - A current source that also supplies the extra term runs in triode and overdrives the ladder (design review, finding 1).
+   * - Nine preamplifiers with interpolation and resistive averaging (section 3.2)
+     - 17 preamplifiers of gain 2, two of them dummies, no interpolation or averaging
+     - Averaging is not needed at 4 bits with the device areas used. Offset is met by area alone, which keeps every threshold's error local and easy to verify.
+   * - Latch with dynamic offset cancellation (section 3.3)
+     - StrongARM comparator and NAND SR latch, no cancellation
+     - The offset budget of 8 mV sigma is met by the preamp gain and device area.
+   * - MOS hold switch with a half-size dummy
+     - Kept, an nfet_01v8 of about 20 um with a half-size dummy driven by trk_b
+     - Ron x Cs is set by SFDR at the slow corner.
+   * - Encoder from thermometer through Gray to binary
+     - Kept, with 3-input majority bubble correction and two registers, in SystemVerilog
+     - The encoder goes through the standard-cell flow and runs in ngspice through d_cosim.
