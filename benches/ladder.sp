@@ -7,10 +7,10 @@ Ladder and preamplifier DC bench
 
 * Set the follower common mode of the corner, from the follower bench (1.71 V slow, 1.8 V typical, 1.89 V fast)
 .param vcm = {vdd < 1.75 ? 1.08 : (vdd > 1.85 ? 0.72 : 0.89)}
-.param vdiff = 0
 
-* supply and bias
+* supplies and bias, the preamps on their own supply for their current
 vdd vdd 0 {vdd}
+vddpre vddpre 0 {vdd}
 vss vss 0 0
 ibias vdd ibias 20u
 xbias ibias vbp vdd vss bias
@@ -23,8 +23,12 @@ rrefp refp_src t16 10
 xladder t0 t16 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss ladder
 
 * stand in for the follower outputs
-vinp inp_src 0 dc {vcm+vdiff/2} ac 0.5
-vinn inn_src 0 dc {vcm-vdiff/2} ac 0.5 180
+* The floating source sets the difference and the equal resistors to vcm centre it, so that one
+* source sweeps the input at a fixed common mode.
+vcm cm 0 {vcm}
+vin inp_src inn_src dc 0 ac 1
+rcmp inp_src cm 1k
+rcmn inn_src cm 1k
 rinp inp_src outp 50
 rinn inn_src outn 50
 
@@ -33,44 +37,47 @@ vclk clk_src 0 0
 rclk clk_src clk 50
 
 * load the ladder with 15 channels and the two dummies
-xpre1 outp outn t1 t15 pp1 pn1 ibias vdd vss preamp
+xpre1 outp outn t1 t15 pp1 pn1 ibias vddpre vss preamp
 xlat1 pp1 pn1 clk q1 vdd vss latch
-xpre2 outp outn t2 t14 pp2 pn2 ibias vdd vss preamp
+xpre2 outp outn t2 t14 pp2 pn2 ibias vddpre vss preamp
 xlat2 pp2 pn2 clk q2 vdd vss latch
-xpre3 outp outn t3 t13 pp3 pn3 ibias vdd vss preamp
+xpre3 outp outn t3 t13 pp3 pn3 ibias vddpre vss preamp
 xlat3 pp3 pn3 clk q3 vdd vss latch
-xpre4 outp outn t4 t12 pp4 pn4 ibias vdd vss preamp
+xpre4 outp outn t4 t12 pp4 pn4 ibias vddpre vss preamp
 xlat4 pp4 pn4 clk q4 vdd vss latch
-xpre5 outp outn t5 t11 pp5 pn5 ibias vdd vss preamp
+xpre5 outp outn t5 t11 pp5 pn5 ibias vddpre vss preamp
 xlat5 pp5 pn5 clk q5 vdd vss latch
-xpre6 outp outn t6 t10 pp6 pn6 ibias vdd vss preamp
+xpre6 outp outn t6 t10 pp6 pn6 ibias vddpre vss preamp
 xlat6 pp6 pn6 clk q6 vdd vss latch
-xpre7 outp outn t7 t9 pp7 pn7 ibias vdd vss preamp
+xpre7 outp outn t7 t9 pp7 pn7 ibias vddpre vss preamp
 xlat7 pp7 pn7 clk q7 vdd vss latch
-xpre8 outp outn t8 t8 pp8 pn8 ibias vdd vss preamp
+xpre8 outp outn t8 t8 pp8 pn8 ibias vddpre vss preamp
 xlat8 pp8 pn8 clk q8 vdd vss latch
-xpre9 outp outn t9 t7 pp9 pn9 ibias vdd vss preamp
+xpre9 outp outn t9 t7 pp9 pn9 ibias vddpre vss preamp
 xlat9 pp9 pn9 clk q9 vdd vss latch
-xpre10 outp outn t10 t6 pp10 pn10 ibias vdd vss preamp
+xpre10 outp outn t10 t6 pp10 pn10 ibias vddpre vss preamp
 xlat10 pp10 pn10 clk q10 vdd vss latch
-xpre11 outp outn t11 t5 pp11 pn11 ibias vdd vss preamp
+xpre11 outp outn t11 t5 pp11 pn11 ibias vddpre vss preamp
 xlat11 pp11 pn11 clk q11 vdd vss latch
-xpre12 outp outn t12 t4 pp12 pn12 ibias vdd vss preamp
+xpre12 outp outn t12 t4 pp12 pn12 ibias vddpre vss preamp
 xlat12 pp12 pn12 clk q12 vdd vss latch
-xpre13 outp outn t13 t3 pp13 pn13 ibias vdd vss preamp
+xpre13 outp outn t13 t3 pp13 pn13 ibias vddpre vss preamp
 xlat13 pp13 pn13 clk q13 vdd vss latch
-xpre14 outp outn t14 t2 pp14 pn14 ibias vdd vss preamp
+xpre14 outp outn t14 t2 pp14 pn14 ibias vddpre vss preamp
 xlat14 pp14 pn14 clk q14 vdd vss latch
-xpre15 outp outn t15 t1 pp15 pn15 ibias vdd vss preamp
+xpre15 outp outn t15 t1 pp15 pn15 ibias vddpre vss preamp
 xlat15 pp15 pn15 clk q15 vdd vss latch
-xdummy0 outp outn t0 t16 pp0 pn0 ibias vdd vss preamp
-xdummy16 outp outn t16 t0 pp16 pn16 ibias vdd vss preamp
+xdummy0 outp outn t0 t16 pp0 pn0 ibias vddpre vss preamp
+xdummy16 outp outn t16 t0 pp16 pn16 ibias vddpre vss preamp
 
-.save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(pp1) v(pn1) v(pp8) v(pn8) v(pp15) v(pn15) i(vrefp)
+.save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
+.save v(inp_src) v(inn_src) v(outp) v(outn) v(pp1) v(pn1) v(pp2) v(pn2) v(pp3) v(pn3) v(pp4) v(pn4) v(pp5) v(pn5) v(pp6) v(pn6) v(pp7) v(pn7)
+.save v(pp8) v(pn8) v(pp9) v(pn9) v(pp10) v(pn10) v(pp11) v(pn11) v(pp12) v(pn12) v(pp13) v(pn13) v(pp14) v(pn14)
+.save v(pp15) v(pn15) v(vddpre) i(vrefp) i(vddpre)
 
 .control
 
-* read the thresholds
+* read the ladder thresholds
 op
 let thr = vector(16)
 let thr[0] = v(t0) - v(t16)
@@ -98,32 +105,81 @@ echo "lsb_min_mv = $&lsb_min_mv"
 echo "lsb_max_mv = $&lsb_max_mv"
 echo "ladder_ua = $&ladder_ua"
 
-* keep the thresholds across the resets
-let vd = thr[1]
-set vd1 = $&vd
-let vd = thr[8]
-set vd8 = $&vd
-let vd = thr[15]
-set vd15 = $&vd
+* report the preamp current
+let preamp_ua = -1e6*i(vddpre)/17
+let preamp_uw = preamp_ua*v(vddpre)
+echo "preamp_ua = $&preamp_ua"
+echo "preamp_uw = $&preamp_uw"
 
-* measure the gain at thresholds 1, 8 and 15
-alterparam vdiff = $vd1
-reset
-ac lin 1 1meg 1meg
-let preamp_gain_1 = mag(v(pp1) - v(pn1))
-echo "preamp_gain_1 = $&preamp_gain_1"
+* find each channel's trip point in a sweep across the full range
+dc vin -0.45 0.45 5m
+let input = v(inp_src) - v(inn_src)
+let last = length(input) - 1
+let trip = 0*vector(16)
+let preamp_error = 0*vector(16)
+let found = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let out = v(pp$k) - v(pn$k)
+  let above = out gt 0
+  let flips = mean(abs(above[1,last] - above[0,last-1]))*last
+  if (above[0] = 0) & (above[last] = 1) & (flips < 1.5)
+    let upper = floor((1 - mean(above))*(last + 1) + 0.5)
+    let trip[$k] = input[upper-1] - out[upper-1]*(input[upper] - input[upper-1])/(out[upper] - out[upper-1])
+    let mirror = 16 - $k
+    set mirror = "$&mirror"
+    let preamp_error[$k] = trip[$k] - (v(t$k)[0] - v(t$mirror)[0])
+    let found = found + 1
+  else
+    echo "channel $k has no single trip point in the sweep"
+  end
+end
 
-alterparam vdiff = $vd8
-reset
-ac lin 1 1meg 1meg
-let preamp_gain_8 = mag(v(pp8) - v(pn8))
-echo "preamp_gain_8 = $&preamp_gain_8"
+* Compare each trip point with its ideal place, and with its own ladder taps to separate the preamp's share.
+if found = 15
+  let ideal = 0.05*(vector(16) - 8)
+  let threshold_error_mv = 1000*vecmax(abs(trip[1,15] - ideal[1,15]))
+  let preamp_error_mv = 1000*vecmax(abs(preamp_error[1,15]))
+  echo "threshold_error_mv = $&threshold_error_mv"
+  echo "preamp_error_mv = $&preamp_error_mv"
+  let trip_mv = 1000*trip[1,15]
+  echo trip points in mV: $&trip_mv
 
-alterparam vdiff = $vd15
-reset
-ac lin 1 1meg 1meg
-let preamp_gain_15 = mag(v(pp15) - v(pn15))
-echo "preamp_gain_15 = $&preamp_gain_15"
+* measure gain and output time constant at thresholds 1, 8 and 15
+  let gain_at = 0*vector(16)
+  let tau_at = 0*vector(16)
+  foreach k 1 8 15
+    setplot dc1
+    let at = trip[$k]
+    alter vin dc = $&at
+    ac dec 20 1meg 20g
+    let gain = mag((v(pp$k) - v(pn$k))/(v(outp) - v(outn)))
+    let top = length(gain) - 1
+    let dc1.gain_at[$k] = gain[0]
+    let inside = gain gt gain[0]/sqrt(2)
+    let flips = mean(abs(inside[1,top] - inside[0,top-1]))*top
+    if (inside[top] = 0) & (flips < 1.5)
+      let edge = floor(mean(inside)*(top + 1) + 0.5)
+      let f0 = log10(real(frequency[edge-1]))
+      let f1 = log10(real(frequency[edge]))
+      let g0 = gain[edge-1] - gain[0]/sqrt(2)
+      let g1 = gain[edge] - gain[0]/sqrt(2)
+      let dc1.tau_at[$k] = 1e9/(2*pi*10^(f0 - g0*(f1 - f0)/(g1 - g0)))
+    else
+      echo "channel $k has no single -3 dB point"
+    end
+  end
+  setplot dc1
+  let preamp_gain_1 = gain_at[1]
+  let preamp_gain_8 = gain_at[8]
+  let preamp_gain_15 = gain_at[15]
+  echo "preamp_gain_1 = $&preamp_gain_1"
+  echo "preamp_gain_8 = $&preamp_gain_8"
+  echo "preamp_gain_15 = $&preamp_gain_15"
+  if (tau_at[1] > 0) & (tau_at[8] > 0) & (tau_at[15] > 0)
+    let preamp_tau_ns = vecmax(tau_at)
+    echo "preamp_tau_ns = $&preamp_tau_ns"
+  end
+end
 
 .endc
 

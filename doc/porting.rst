@@ -26,14 +26,23 @@ squall-sampler ports the converter of "A sub-sampling 4-bit 1.056-GS/s flash ADC
      - Mirrored from IBIAS and saturated, separate from the extra device
      - A current source that also supplies the extra term runs in triode and overdrives the ladder (design review, finding 1).
    * - Nine preamplifiers with interpolation and resistive averaging (section 3.2)
-     - 17 preamplifiers of gain 2, two of them dummies, no interpolation or averaging
+     - 17 preamplifiers, two of them dummies, no interpolation or averaging
      - Averaging is not needed at 4 bits with the device areas used. Offset is met by area alone, which keeps every threshold's error local and easy to verify.
+   * - Preamplifier gain of about 2
+     - Source-degenerated pairs with split tails, gain 1.4 to 1.6 over the corners
+     - The follower's output common mode moves from 0.72 V (fast) to 1.08 V (slow) against a fixed ladder, so each pair is steered at its threshold away from typical. Undegenerated pairs whose tails left saturation at the low taps moved the outer thresholds by up to 2.3 LSB. Degeneration holds them within 5 mV, at the cost of gain, and the comparator offset stays under 6 mV sigma.
    * - Latch with dynamic offset cancellation (section 3.3)
      - StrongARM comparator and NAND SR latch, no cancellation
      - The offset budget of 8 mV sigma is met by the preamp gain and device area.
    * - MOS hold switch with a half-size dummy
-     - Kept, an nfet_01v8 of about 20 um with a half-size dummy driven by trk_b
-     - Ron x Cs is set by SFDR at the slow corner.
+     - Kept, an nfet_01v8 of 40 um with a half-size dummy driven by trk_b, and a 300 fF cap_mim_m3_1 hold capacitor
+     - Ron x Cs (about 17 ps at the top of the swing at the slow corner) is set by SFDR. The capacitor is twice the first estimate because the follower's gate charge is comparable to it.
+   * - No neutralization of the follower input
+     - A 70 fF capacitor from each hold node to the opposite follower output
+     - The follower's bandwidth (about 650 MHz) is below the 809 MHz input, so its gate charge at the sampling edge is not the settled one and moves onto the floating hold node. The opposite output takes that charge back, and the held amplitude stays within 5 % of the input.
+   * - Reference ladder
+     - 16 res_high_po segments from 0.70 V to 1.10 V, driven through 10 ohm
+     - The ladder is centred on the follower's output common mode at typical (0.89 V), which the lvt follower sets with a Vsg of 0.49 V.
    * - Encoder from thermometer through Gray to binary
      - Kept, with 3-input majority bubble correction and two registers, in SystemVerilog
      - The encoder goes through the standard-cell flow and runs in ngspice through d_cosim.

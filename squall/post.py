@@ -13,6 +13,8 @@ from .waves import MeasurementError, need, read_figures, read_wrdata, sample_at
 SIGNAL_BIN = 3
 LATENCY_CYCLES = 2
 BITS = ("d3", "d2", "d1", "d0")
+THERMOMETER = tuple(f"t{k}" for k in range(1, 16))
+CONVERTER_VECTORS = list(BITS) + ["outp", "outn", "lat", "trk"] + list(THERMOMETER)
 
 
 def crossings(time, values, level, rising=True):
@@ -51,8 +53,7 @@ def codes_from_bits(levels, vdd):
 
 def read_converter(folder, figures):
     """Waveforms of a converter run and its codes, read mid-cycle two cycles after each sample."""
-    names = list(BITS) + ["outp", "outn", "lat", "trk"]
-    time, waves = read_wrdata(folder / "converter.txt", names)
+    time, waves = read_wrdata(folder / "converter.txt", CONVERTER_VECTORS)
     instants = record_instants(figures, (LATENCY_CYCLES + 0.5) * need(figures, "period_ns"))
     levels = [sample_at(time, waves[bit], instants) for bit in BITS]
     return time, waves, codes_from_bits(levels, need(figures, "vdd"))
@@ -70,18 +71,28 @@ def converter(folder, figures):
     trk_rise = crossings(time, waves["trk"], vdd / 2, rising=True)
     samples = record_instants(figures, 0.0)
     held = waves["outp"] - waves["outn"]
+    edges = [crossings(time, waves[bit], vdd / 2, rising) for bit in THERMOMETER for rising in (True, False)]
+    decisions = np.sort(np.concatenate(edges))
     errors = []
+    margins = []
     for start in samples:
         lat = lat_rise[(lat_rise > start) & (lat_rise < start + period * 1e-9)]
         trk = trk_rise[(trk_rise > start) & (trk_rise < start + period * 1e-9)]
         if lat.size != 1 or trk.size != 1 or trk[0] <= lat[0]:
             raise MeasurementError(f"no single latch edge before tracking in the cycle at {start * 1e9:.2f} ns")
+
+        # The end of the hold is the reference, so the latches' own kickback counts as error.
         at_latch, at_end = sample_at(time, held, [lat[0], trk[0] - 50e-12])
         errors.append(abs(at_latch - at_end))
+
+        # a comparator that changes its decision must do so before tracking starts again
+        late = decisions[(decisions > lat[0]) & (decisions < start + period * 1e-9)]
+        margins.append(trk[0] - (late.max() if late.size else lat[0]))
     return {
         "sndr_db": sndr,
         "latency_cycles": LATENCY_CYCLES,
         "settling_error_mv": 1e3 * max(errors),
+        "decision_margin_ns": 1e9 * min(margins),
     }
 
 

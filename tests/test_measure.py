@@ -210,3 +210,68 @@ def test_post_main_exits_non_zero_on_a_missing_deck_figure(tmp_path, monkeypatch
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["tha"]) == 1
     assert "printed no" in capsys.readouterr().err
+
+
+# converter post script on a synthetic run
+
+def converter_run(folder, late_bits, latency=2, kicks=None):
+    """A converter run with an ideal quantizer behind a two-cycle encoder.
+
+    late_bits maps a cycle to (thermometer bit, decision delay after lat in ns);
+    the bit rises there and falls 0.1 ns after the next cycle's lat edge.
+    kicks maps a cycle to a step in mV of the held output 0.1 ns after lat.
+    """
+    period, first, vdd, step = 5.0, 12.5, 1.8, 0.01
+    time = np.arange(0, first + (N + 3) * period, step)
+    held = tone(0.4, BIN, 0.2)
+    codes = np.clip(np.floor(held / 0.05 + 8), 0, 15).astype(int)
+    cycle = np.floor((time - first) / period).astype(int)
+    phase = (time - first) - cycle * period
+
+    # D changes at each sample edge, latency cycles after its sample
+    source = np.clip(cycle - latency, 0, N - 1)
+    code = np.where(cycle >= latency, codes[source], 0)
+    bits = [vdd * ((code >> shift) & 1) for shift in (3, 2, 1, 0)]
+    lat = np.where((phase % period) >= 2.5, vdd, 0.0)
+    trk = np.where(((phase % period) < 1e-9) | ((phase % period) >= 3.7), vdd, 0.0)
+    record = np.clip(cycle, 0, N - 1)
+    outp = 0.9 + held[record] / 2
+    outn = 0.9 - held[record] / 2
+    for index, kick in (kicks or {}).items():
+        outp = outp + np.where((cycle == index) & (phase >= 2.6), kick * 1e-3, 0.0)
+    thermometer = [np.zeros_like(time) for _ in range(15)]
+    for index, (bit, delay) in late_bits.items():
+        window = ((cycle == index) & (phase >= 2.5 + delay)) | ((cycle == index + 1) & (phase < 2.6))
+        thermometer[bit - 1] = np.where(window, vdd, thermometer[bit - 1])
+    columns = [time * 1e-9] + bits + [outp, outn, lat, trk] + thermometer
+    np.savetxt(folder / "converter.txt", np.column_stack(columns))
+    write_run_log(folder, first_sample_ns=first, period_ns=period, samples=N, vdd=vdd)
+    return codes
+
+
+def test_converter_post_reads_codes_two_cycles_late(tmp_path):
+    codes = converter_run(tmp_path, {})
+    results = post.converter(tmp_path, read_figures(tmp_path / "run.log"))
+    assert results["sndr_db"] == pytest.approx(sndr_db(codes - 7.5, BIN), abs=1e-9)
+    assert results["latency_cycles"] == 2
+    assert results["settling_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_converter_post_catches_a_latency_it_does_not_assume(tmp_path):
+    codes = converter_run(tmp_path, {}, latency=3)
+    results = post.converter(tmp_path, read_figures(tmp_path / "run.log"))
+    assert results["sndr_db"] < sndr_db(codes - 7.5, BIN) - 3
+
+
+@pytest.mark.parametrize("late_bits", [{5: (4, 0.4), 9: (9, 0.6)}, {5: (4, 0.6), 9: (9, 0.4)}])
+def test_converter_post_takes_the_latest_decision(tmp_path, late_bits):
+    converter_run(tmp_path, late_bits)
+    results = post.converter(tmp_path, read_figures(tmp_path / "run.log"))
+    assert results["decision_margin_ns"] == pytest.approx(1.2 - 0.6, abs=0.02)
+
+
+@pytest.mark.parametrize("kicks", [{7: 4.0, 30: -9.0}, {7: -9.0, 30: 4.0}])
+def test_converter_post_takes_the_largest_move_after_the_latch_edge(tmp_path, kicks):
+    converter_run(tmp_path, {}, kicks=kicks)
+    results = post.converter(tmp_path, read_figures(tmp_path / "run.log"))
+    assert results["settling_error_mv"] == pytest.approx(9.0, abs=0.01)
