@@ -14,8 +14,10 @@ vgnd vss 0 0
 iref vdd_bias ibias 20u
 
 * set the ladder ends
-vrefp vrefp 0 1.3
-vrefn vrefn 0 0.9
+vrefp vrefp_source 0 1.10
+rrefp vrefp_source vrefp 10
+vrefn vrefn_source 0 0.70
+rrefn vrefn_source vrefn 10
 
 * drive the inputs through 50 ohm
 vinp sigp 0 dc {vcm_in} ac 0.5

@@ -14,8 +14,10 @@ vgnd vss 0 0
 iref vdd ibias 20u
 
 * set the ladder ends
-vrefp vrefp 0 1.3
-vrefn vrefn 0 0.9
+vrefp vrefp_source 0 1.10
+rrefp vrefp_source vrefp 10
+vrefn vrefn_source 0 0.70
+rrefn vrefn_source vrefn 10
 
 * clock through 50 ohm, falling from 2.5 ns
 vclk clk_drive 0 pulse({vdd} 0 2.5n 50p 50p 2.45n 5n)
