@@ -15,7 +15,7 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
    * - 1
      - Mcs used as both the follower's current source and the gain-restoring device runs in triode from the opposite hold node (gain 1.09 to 1.2, so a full-scale input overdrives the ladder), or latches the two halves when driven from the opposite output.
      - blocker
-     - Mcs is mirrored from IBIAS and stays saturated. A separate small device Mx adds gm_x from the opposite half through Cc, with its gate biased apart through a high-resistance poly resistor. The loop gain is gm_x over the output conductance, about 0.04.
+     - Mcs is mirrored from IBIAS and stays saturated. A separate small device Mx adds gm_x from the opposite half through Cc, with its gate biased apart through a high-resistance poly resistor. The measured loop gain of the cross-coupling is 0.08 to 0.095.
      - ``follower`` bench at every corner (gain, loop_gain, saturation margins); project row gain at most 1.03; planted fault ``extra_device_own_half``. Run.
    * - 2
      - A regular-threshold PMOS follower needs about 1.1 V of Vsg at the slow corner and clips its current source at the top of the swing. The regular NMOS preamp pair leaves its tail 0.1 V.
@@ -26,7 +26,7 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - With the latch clocked 1.2 ns after the sample, about 1.2 LSB of settling error is left.
      - major
      - The latches fire on CLK's rising edge, 2.5 ns after the sample. trk rises about 1.2 ns later, from a delayed copy of CLK.
-     - ``converter`` prints settling_error_mv at lat's rising edge; ``clkgen`` prints the hold time. Run.
+     - ``converter`` prints settling_error_mv at lat's rising edge and decision_margin_ns; ``clkgen`` prints the hold time, with a project row of 3.2 to 4.2 ns. Run.
    * - 4
      - A 10 ps tracking time constant needs a switch whose channel charge gives about 130 mV of pedestal.
      - major
@@ -46,7 +46,7 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - The start-up figure was undefined: timed from a 1 us ramp it always reads long, and pedestal steps keep a tight band from being entered.
      - major
      - A 100 ns ramp from zero with no operating point, read once a cycle in hold, against a reference run (case 12).
-     - ``startup`` bench at slow; unit tests of the settling code. Run.
+     - ``startup`` bench at slow; unit tests of the settling code. Run. The run with the replica bias removed is open.
    * - 8
      - Replica followers at the ladder ends would unbalance the ladder and shrink the LSB to 40 mV.
      - major, fallback only
@@ -66,7 +66,7 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - enc_clk was CLK buffered, so an ordinary rising-edge encoder captures t[15:1] just as the latches fire. In ngspice the result is half a cycle late but right, and on chip the clock tree mixes old and new bits.
      - major
      - enc_clk is CLK inverted, and the encoder registers t[15:1] on its rising edge, 2.5 ns after the latches fire, while their SR latches hold.
-     - ``clkgen`` prints enc_delay_ps; ``converter`` reads correct codes. Constraining t[15:1] in the flow is open with the encoder flow.
+     - ``clkgen`` prints enc_delay_ps, with a project row of at most 0.5 ns from CLK's fall; ``converter`` reads correct codes. Constraining t[15:1] in the flow is open with the encoder flow.
    * - 12
      - Start-up measured against the run's own final value passes a circuit that starts in a wrong state, or one whose bias settles with a 10 us time constant.
      - major
@@ -76,12 +76,12 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - At the slow corner the follower common mode sits about 0.15 V above the ladder, each pair steers most of its tail at the threshold, and a 3.3 % tail mismatch adds about 6 mV of offset, for a total near 8 mV.
      - major
      - The tails are sized for mismatch and counted in the offset budget. ``statics`` drives the preamp inputs at the follower's common mode of the corner.
-     - ``statics`` at typical in CI (20 samples); the slow and fast offset runs are make targets.
+     - ``statics`` at typical (locked row) and at slow and fast (project row), 20 samples each, with the preamp inputs at the follower's common mode of the corner. Run.
    * - 14
      - With the ladder at 0.70 to 1.10 V, the preamp pair on a low tap has its common source near 0.09 V, so its tail is in triode while the pair on the high tap carries its full current. The follower's common mode sits 0.18 V above the ladder at slow and 0.18 V below at fast, so each pair is steered at its threshold, and unequal pairs move the outer thresholds by up to 2.3 LSB (thresholds 1 and 15 at about 460 mV at fast). The converter at fast gave codes 1 to 13 and 22.1 dB.
      - blocker
-     - Each pair is source-degenerated by a res_high_po resistor between split tails, so its transconductance hardly depends on the tail current. Wide lvt devices keep the sources up, and the tails run near weak inversion from a local bias, saturated at about 0.12 V. The preamp gain is 1.4 to 1.6 instead of 2.
-     - ``ladder`` bench prints threshold_error_mv (trip points with no mismatch) at every corner; ``converter`` at fast. Run.
+     - Each pair is source-degenerated by a res_high_po resistor between split tails, so its transconductance hardly depends on the tail current. Wide lvt inputs keep the sources up, and the tails take their gate from a local bias so that they stay saturated at the low taps. The tails and loads are kept small, so the pairs forget the tracking swing before the latch edge. The preamp gain is 1.4 to 1.6 instead of 2.
+     - ``ladder`` bench prints threshold_error_mv (trip points with no mismatch) at every corner, with a project row of 12.5 mV; ``converter`` at every corner. Run.
    * - 15
      - With the extra device's gate AC-coupled (corner near 1.5 MHz), a DC sweep of the held level reads the gain without the boost, 0.90 to 0.93, below the limit. A model parameter taken from .op or a DC sweep would be wrong in the same way.
      - minor

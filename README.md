@@ -16,16 +16,16 @@ The track-and-hold carries the design. Its PMOS source follower restores its own
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run signoff/squall.toml` of this revision, at the corners typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C). Figures with a sample count come from fixed-seed mismatch runs.
+Every figure below comes from the schematic (no layout is drawn yet), from the `signoff run signoff/squall.toml` of this revision's CI run, at the corners typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C). Figures with a sample count come from fixed-seed mismatch runs.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| SNDR, 809.375 MHz full scale, 64 samples | at least 21 dB (23 dB stretch) | 23.8 dB | 25.3 dB | 25.3 dB | converter |
-| Total power, with ladder and clock drivers | at most 9 mW at typical | 5.15 mW | 4.45 mW | 5.80 mW | converter |
-| Track-and-hold SFDR at the held output | at least 40 dB (48 dB stretch) | 45.9 dB | 41.4 dB | 51.0 dB | tha |
-| Follower small-signal gain | at least 0.95 | 0.997 | 1.005 | 0.987 | follower |
-| Follower and well bias start-up | at most 2000 ns at slow | | 385 ns | | startup |
-| Comparator offset sigma, channel 8, 20 samples | at most 8 mV | 5.74 mV | 5.72 mV | 6.09 mV | statics |
+| SNDR, 809.375 MHz full scale, 64 samples | at least 21 dB (23 dB stretch) | 25.5 dB | 23.8 dB | 26.1 dB | converter |
+| Total power, with ladder and clock drivers | at most 9 mW at typical | 5.93 mW | 5.17 mW | 6.67 mW | converter |
+| Track-and-hold SFDR at the held output | at least 40 dB (48 dB stretch) | 51.7 dB | 43.3 dB | 46.9 dB | tha |
+| Follower small-signal gain | at least 0.95 | 0.996 | 1.005 | 0.986 | follower |
+| Follower and well bias start-up | at most 2000 ns at slow | | 295 ns | | startup |
+| Comparator offset sigma, channel 8, 20 samples | at most 8 mV | 5.85 mV | 5.97 mV | 6.17 mV | statics |
 | DNL and INL from the model | 0.65 and 0.5 LSB | not built | | | statics |
 | Model SNDR against transistors | within 1.5 dB | not built | | | model |
 
@@ -33,17 +33,20 @@ The design's own rows, from the review of its plan:
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Follower gain | 0.97 to 1.03 | 0.997 | 1.005 | 0.987 | follower |
+| Follower gain | 0.97 to 1.03 | 0.996 | 1.005 | 0.986 | follower |
 | Loop gain of the cross-coupling | below 0.1 | 0.088 | 0.078 | 0.095 | follower |
-| Current source Vsd - Vdsat over a full-scale cycle | at least 50 mV | 530 mV | 279 mV | 767 mV | tha |
-| Held output movement after the latch edge, with kickback | at most 12.5 mV | 8.6 mV | 4.3 mV | 11.9 mV | converter |
-| Largest comparator threshold error, no mismatch | at most 12.5 mV | 1.6 mV | 4.5 mV | 0.8 mV | ladder |
+| Current source Vsd - Vdsat over a full-scale cycle | at least 50 mV | 534 mV | 282 mV | 770 mV | tha |
+| Held output movement after the latch edge, with kickback | at most 12.5 mV | 2.2 mV | 2.0 mV | 1.9 mV | converter |
+| Largest comparator threshold error, no mismatch | at most 12.5 mV | 1.7 mV | 4.4 mV | 3.3 mV | ladder |
 | Ladder LSB | 49 to 51 mV | 49.75 mV | 49.78 mV | 49.72 mV | ladder |
 | Hold window, trk fall to trk rise | 3.2 to 4.2 ns | 3.61 ns | 4.06 ns | 3.42 ns | clkgen |
+| enc_clk rise after CLK's fall | 0 to 500 ps | 103 ps | 140 ps | 88 ps | clkgen |
 
-The latency is two cycles. The comparators decide at least 0.52 ns (slow) before trk rises again. The follower's output common mode is 0.89 V at typical, 1.08 V at slow and 0.72 V at fast, and the preamp gain is 1.42 to 1.57.
+![Output spectrum at typical](doc/converter_spectrum.png)
 
-One converter run at one corner takes about 5 minutes of CPU (4.5 to 5 minutes measured here), and the whole of `.ci/run` CI_TIME on 8 cores.
+The spectrum above is the typical run's 64 output codes, plotted by `python3 -m squall.plot` (the same script that `make converter` runs). The latency is two cycles. The comparators finish deciding at least 0.64 ns before trk rises again. The follower's output common mode is 0.89 V at typical, 1.08 V at slow and 0.72 V at fast, and the preamp gain is 1.42 to 1.57. The SNDR stretch row is met; the SFDR stretch row is not, with 43.3 dB at slow.
+
+One converter run at typical takes 3 minutes 42 seconds of CPU (`signoff sim signoff/squall.toml converter --corner typical`, measured with `time`), and each corner runs on its own core. The whole of `.ci/run` took 6 minutes 40 seconds on 8 cores (49 minutes of CPU), of which `signoff run` took about 6 minutes.
 
 ## Ports
 
