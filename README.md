@@ -2,7 +2,7 @@
 
 squall-sampler is a 4-bit, 200 MS/s sub-sampling flash ADC for SKY130. It digitizes a band at 811 MHz directly, with no mixer, for the baseband of an impulse-radio receiver. The input is sampled at a quarter of its frequency (m = 4), so an 809.375 MHz tone appears at 9.375 MHz in the output codes.
 
-The track-and-hold carries the design. Its PMOS source follower restores its own gain with a small extra device driven from the opposite half, and small replica followers bias the follower's n-well, as in "A sub-sampling 4-bit 1.056-GS/s flash ADC with a novel track and hold amplifier for an IR-UWB receiver" (section 3.1). Behind it sit a resistor ladder, 17 preamplifiers of gain 2 (two of them dummies), 15 StrongARM latches and a bubble-correcting encoder.
+The track-and-hold carries the design. Its PMOS source follower restores its own gain with a small extra device driven from the opposite half, and small replica followers bias the follower's n-well, as in "A sub-sampling 4-bit 1.056-GS/s flash ADC with a novel track and hold amplifier for an IR-UWB receiver" (section 3.1). Behind it sit a resistor ladder, 17 source-degenerated preamplifiers of gain 1.4 to 1.6 (two of them dummies), 15 StrongARM latches and a bubble-correcting encoder.
 
 ```
             CLK ──> clkgen ──┬─ trk, trk_b (switch, dummy) ──────────┐
@@ -44,9 +44,9 @@ The design's own rows, from the review of its plan:
 
 ![Output spectrum at typical](doc/converter_spectrum.png)
 
-The spectrum above is the typical run's 64 output codes, plotted by `python3 -m squall.plot` (the same script that `make converter` runs). The latency is two cycles. The comparators finish deciding at least 0.64 ns before trk rises again. The follower's output common mode is 0.89 V at typical, 1.08 V at slow and 0.72 V at fast, and the preamp gain is 1.42 to 1.57. The SNDR stretch row is met; the SFDR stretch row is not, with 43.3 dB at slow.
+The spectrum above is the typical run's 64 output codes, plotted by `python3 -m squall.plot` (the same script that `make converter` runs). The latency is two cycles. The comparators finish deciding at least 0.64 ns before trk rises again. The follower's output common mode is 0.89 V at typical, 1.08 V at slow and 0.72 V at fast, and the preamp gain is 1.42 to 1.57. The SNDR stretch row is met. The SFDR stretch row is not, with 43.3 dB at slow.
 
-One converter run at typical takes 3 minutes 42 seconds of CPU (`signoff sim signoff/squall.toml converter --corner typical`, measured with `time`), and each corner runs on its own core. The whole of `.ci/run` took 6 minutes 40 seconds on 8 cores (49 minutes of CPU), of which `signoff run` took about 6 minutes.
+One converter run at typical takes 3 minutes 42 seconds of CPU on an idle machine (`signoff sim signoff/squall.toml converter --corner typical`, measured with `time`). Inside `signoff run`, where every corner and mismatch sample runs at once, each converter run took 3.5 to 6.4 minutes. The whole of `.ci/run` took 6 minutes 40 seconds and 11 minutes 40 seconds in two runs on a clean clone with 8 cores (49 and 87 minutes of CPU).
 
 ## Ports
 
