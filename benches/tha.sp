@@ -2,8 +2,7 @@ Track-and-hold held output at 809.375 MHz
 .include ../cells/tha.sp
 .include ../cells/bias.sp
 .include ../cells/clkgen.sp
-.include ../cells/preamp.sp
-.include ../cells/ladder.sp
+.include ../cells/tha_load.sp
 
 .param vcm_in=0.4 full_scale=0.2
 
@@ -34,26 +33,7 @@ rsrcn sign inn 50
 xclkgen clk trk trk_b lat enc_clk vdd vss clkgen
 xdut inp inn outp outn trk trk_b vbp vdd_tha vss tha
 xbias ibias vbp vdd vss bias
-xladder vrefn vrefp tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
-
-* load with the preamps, taps k and 16-k
-xpre0 outp outn vrefn vrefp pre0p pre0n ibias vdd vss preamp
-xpre1 outp outn tap1 tap15 pre1p pre1n ibias vdd vss preamp
-xpre2 outp outn tap2 tap14 pre2p pre2n ibias vdd vss preamp
-xpre3 outp outn tap3 tap13 pre3p pre3n ibias vdd vss preamp
-xpre4 outp outn tap4 tap12 pre4p pre4n ibias vdd vss preamp
-xpre5 outp outn tap5 tap11 pre5p pre5n ibias vdd vss preamp
-xpre6 outp outn tap6 tap10 pre6p pre6n ibias vdd vss preamp
-xpre7 outp outn tap7 tap9 pre7p pre7n ibias vdd vss preamp
-xpre8 outp outn tap8 tap8 pre8p pre8n ibias vdd vss preamp
-xpre9 outp outn tap9 tap7 pre9p pre9n ibias vdd vss preamp
-xpre10 outp outn tap10 tap6 pre10p pre10n ibias vdd vss preamp
-xpre11 outp outn tap11 tap5 pre11p pre11n ibias vdd vss preamp
-xpre12 outp outn tap12 tap4 pre12p pre12n ibias vdd vss preamp
-xpre13 outp outn tap13 tap3 pre13p pre13n ibias vdd vss preamp
-xpre14 outp outn tap14 tap2 pre14p pre14n ibias vdd vss preamp
-xpre15 outp outn tap15 tap1 pre15p pre15n ibias vdd vss preamp
-xpre16 outp outn vrefp vrefn pre16p pre16n ibias vdd vss preamp
+xload outp outn vrefn vrefp ibias vdd vss tha_load
 
 .save v(outp) v(outn) v(trk) v(vdd_tha) v(tonep)
 .save @m.xdut.xcsrcp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat]
