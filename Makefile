@@ -10,9 +10,10 @@ export HOME := $(BUILD)/home
 export TMPDIR := /tmp
 
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CONVERTER_RUN := $(BUILD)/signoff/squall.sim.converter/spec/converter/typical
 
-.PHONY: all encoder test converter signoff clean
+.PHONY: all encoder test converter signoff crossed sweep-trk clean
 
 
 all: encoder
@@ -54,6 +55,14 @@ signoff: encoder
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
 	done
+
+# Run each block's shortest bench at the crossed corners into doc/crossed_corners.rst
+crossed: $(BUILD)/python.stamp
+	$(PYTHON) -m squall.crossed $(JOBS)
+
+# Sweep the trk fall time and the dummy width at slow into doc/sweep_trk.rst
+sweep-trk: $(BUILD)/python.stamp
+	$(PYTHON) -m squall.sweep_trk $(JOBS)
 
 clean:
 	rm -rf $(BUILD)/encoder $(BUILD)/home

@@ -15,12 +15,12 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
    * - 1
      - Mcs used as both the follower's current source and the gain-restoring device runs in triode from the opposite hold node (gain 1.09 to 1.2, so a full-scale input overdrives the ladder), or latches the two halves when driven from the opposite output.
      - blocker
-     - Mcs is mirrored from IBIAS and stays saturated. A separate small device Mx adds gm_x from the opposite half through Cc, with its gate biased apart through a high-resistance poly resistor. The measured loop gain of the cross-coupling is 0.08 to 0.095.
+     - Mcs is mirrored from IBIAS and stays saturated. A separate small device Mx adds gm_x from the opposite half through Cc, with its gate biased apart through a high-resistance poly resistor. The measured loop gain of the cross-coupling is 0.078 to 0.095 at the sign-off corners.
      - ``follower`` bench at every corner (gain, loop_gain, saturation margins); project row gain at most 1.03; planted fault ``extra_device_own_half``. Run.
    * - 2
      - A regular-threshold PMOS follower needs about 1.1 V of Vsg at the slow corner and clips its current source at the top of the swing. The regular NMOS preamp pair leaves its tail 0.1 V.
      - blocker
-     - Followers use pfet_01v8_lvt and preamp pairs nfet_01v8_lvt. VCM_IN is 0.40 V and the ladder runs from 0.90 to 1.30 V.
+     - Followers use pfet_01v8_lvt and preamp pairs nfet_01v8_lvt. VCM_IN is 0.40 V. The ladder was first planned at 0.90 to 1.30 V and runs from 0.70 to 1.10 V as built, centred on the follower's output at typical.
      - ``tha`` bench (mcs_margin_min_mv beside sfdr_db) at every corner; ``converter`` at slow. Run.
    * - 3
      - With the latch clocked 1.2 ns after the sample, about 1.2 LSB of settling error is left.
@@ -30,7 +30,7 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
    * - 4
      - A 10 ps tracking time constant needs a switch whose channel charge gives about 130 mV of pedestal.
      - major
-     - Ron x Cs is budgeted at 28 ps for 40 dB SFDR at the slow corner, with a 20 um switch and a half-size dummy.
+     - Ron x Cs is budgeted at 28 ps for 40 dB SFDR at the slow corner, with a 40 um switch and a half-size dummy, which give about 17 ps at the top of the swing at the slow corner.
      - ``tha`` bench prints sfdr_db and pedestal_mv at every corner. The sweep of trk fall time and dummy width is open.
    * - 5
      - The offset budget left out the second pair and load of each threshold.
