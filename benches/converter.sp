@@ -44,8 +44,12 @@ meas tran power_w avg supply from=12.5n to=342.5n
 meas tran vdd_level find v(vdd) at=12.5n
 let power_mw = power_w*1e3
 
+* describe the tone and the record
+let tone_hz = @vinp[sin][2]
+let period_ns = 1e9*@vclk[pulse][6]
+print tone_hz
+print period_ns
 echo "first_sample_ns = 12.5"
-echo "period_ns = 5"
 echo "samples = 64"
 echo "vdd = $&vdd_level"
 echo "power_mw = $&power_mw"

@@ -53,6 +53,7 @@ if first_edge > 0
 end
 echo "period_ns = 5"
 echo "samples = 64"
+echo "tone_hz = 809.375e6"
 echo "read_delay_ns = 2.3"
 wrdata held.txt v(outp) v(outn)
 

@@ -10,11 +10,18 @@ from .settling import settle_time
 from .spectrum import sfdr_db, sndr_db
 from .waves import MeasurementError, need, read_figures, read_wrdata, sample_at
 
-SIGNAL_BIN = 3
 LATENCY_CYCLES = 2
+LAGS = range(0, 5)
+LSB_V = 0.05
+THRESHOLDS_V = LSB_V * (np.arange(1, 16) - 8)
+COHERENCE_CYCLES = 1e-3
 BITS = ("d3", "d2", "d1", "d0")
 THERMOMETER = tuple(f"t{k}" for k in range(1, 16))
-CONVERTER_VECTORS = list(BITS) + ["outp", "outn", "lat", "trk"] + list(THERMOMETER)
+CONVERTER_SIGNALS = list(BITS) + ["outp", "outn", "lat", "trk"] + list(THERMOMETER)
+# vectors as the converter deck writes them, in the same order
+CONVERTER_VECTORS = ([f"v({bit})" for bit in BITS] + [f"v(xdut.{name})" for name in ("outp", "outn", "lat", "trk")]
+                     + [f"v(xdut.{bit})" for bit in THERMOMETER])
+THA_VECTORS = ["v(outp)", "v(outn)"]
 
 
 def crossings(time, values, level, rising=True):
@@ -29,14 +36,68 @@ def crossings(time, values, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def record_length(figures):
+    """Samples in the record, which must be a whole number of at least 8."""
+    count = need(figures, "samples")
+    if count != int(count) or count < 8:
+        raise MeasurementError(f"a record of {count:g} samples cannot be analysed")
+    return int(count)
+
+
 def record_instants(figures, delay_ns):
     """Read instants of every sample of the record, delay_ns after its sampling edge."""
     first = need(figures, "first_sample_ns")
     period = need(figures, "period_ns")
-    count = int(need(figures, "samples"))
-    if count < 8 or period <= 0:
-        raise MeasurementError(f"a record of {count} samples at {period} ns cannot be analysed")
+    count = record_length(figures)
+    if period <= 0:
+        raise MeasurementError(f"a sample period of {period} ns cannot be analysed")
     return (first + delay_ns + period * np.arange(count)) * 1e-9
+
+
+def signal_bin(figures):
+    """Bin of the sampled tone, folded into the first Nyquist zone. The tone must be coherent."""
+    tone = need(figures, "tone_hz")
+    period = need(figures, "period_ns") * 1e-9
+    count = record_length(figures)
+    cycles = tone * period * count
+    whole = round(cycles)
+    if tone <= 0 or period <= 0 or abs(cycles - whole) > COHERENCE_CYCLES:
+        raise MeasurementError(f"a {tone:.7g} Hz tone makes {cycles:.4f} cycles in the record, not a whole number")
+    folded = whole % count
+    folded = min(folded, count - folded)
+    if folded == 0 or 2 * folded == count:
+        place = "DC" if folded == 0 else "Nyquist"
+        raise MeasurementError(f"a {tone:.7g} Hz tone sampled every {period * 1e9:g} ns lands on {place}")
+    return folded
+
+
+def quantize(held):
+    """Codes of an ideal quantizer with its thresholds at (k - 8) LSB, k = 1 to 15."""
+    held = np.asarray(held, dtype=float)
+    return np.sum(held[:, None] > THRESHOLDS_V[None, :], axis=1)
+
+
+def match_latency(ideal, output, lags=LAGS):
+    """Lag in cycles at which the output codes agree best with the ideal ones.
+
+    output[j] is the code read in cycle j. A lag must be clearly the best, and
+    must match at least half of the samples that it compares.
+    """
+    ideal = np.asarray(ideal)
+    output = np.asarray(output)
+    agreement = {}
+    for lag in lags:
+        count = min(ideal.size, output.size - lag)
+        if count < ideal.size // 2:
+            raise MeasurementError(f"the record holds too few cycles to compare at a lag of {lag}")
+        agreement[lag] = float(np.mean(ideal[:count] == output[lag:lag + count]))
+    ranked = sorted(agreement, key=agreement.get, reverse=True)
+    best, second = ranked[0], ranked[1]
+    summary = ", ".join(f"{lag}: {agreement[lag]:.2f}" for lag in lags)
+    print(f"codes matching the held samples at each lag: {summary}")
+    if agreement[best] < 0.5 or agreement[best] == agreement[second]:
+        raise MeasurementError(f"the output codes follow the held samples at no single lag ({summary})")
+    return best
 
 
 def codes_from_bits(levels, vdd):
@@ -53,26 +114,45 @@ def codes_from_bits(levels, vdd):
 
 def read_converter(folder, figures):
     """Waveforms of a converter run and its codes, read mid-cycle two cycles after each sample."""
-    time, waves = read_wrdata(folder / "converter.txt", CONVERTER_VECTORS)
+    time, vectors = read_wrdata(folder / "converter.txt", CONVERTER_VECTORS, header=True)
+    waves = dict(zip(CONVERTER_SIGNALS, (vectors[name] for name in CONVERTER_VECTORS)))
     instants = record_instants(figures, (LATENCY_CYCLES + 0.5) * need(figures, "period_ns"))
     levels = [sample_at(time, waves[bit], instants) for bit in BITS]
     return time, waves, codes_from_bits(levels, need(figures, "vdd"))
+
+
+def cycle_codes(time, waves, figures):
+    """Output code read mid-cycle in every cycle from the first sample on, -1 where a bit is no logic level."""
+    period = need(figures, "period_ns")
+    first = need(figures, "first_sample_ns")
+    cycles = int(np.floor((time[-1] * 1e9 - first) / period - 0.5)) + 1
+    instants = (first + period * (np.arange(cycles) + 0.5)) * 1e-9
+    vdd = need(figures, "vdd")
+    codes = np.zeros(cycles, dtype=int)
+    valid = np.ones(cycles, dtype=bool)
+    for bit in BITS:
+        level = sample_at(time, waves[bit], instants)
+        valid &= (level < 0.2 * vdd) | (level > 0.8 * vdd)
+        codes = 2 * codes + (level > 0.5 * vdd)
+    return np.where(valid, codes, -1)
 
 
 def converter(folder, figures):
     time, waves, codes = read_converter(folder, figures)
     vdd = need(figures, "vdd")
     period = need(figures, "period_ns")
+    tone_bin = signal_bin(figures)
     print(f"codes: {' '.join(str(code) for code in codes)}")
-    sndr = sndr_db(codes - 7.5, SIGNAL_BIN)
+    sndr = sndr_db(codes - 7.5, tone_bin)
 
-    # settling of the held output at each latch edge against the end of the hold
+    # find each cycle's latch edge and tracking edge
     lat_rise = crossings(time, waves["lat"], vdd / 2, rising=True)
     trk_rise = crossings(time, waves["trk"], vdd / 2, rising=True)
     samples = record_instants(figures, 0.0)
     held = waves["outp"] - waves["outn"]
     edges = [crossings(time, waves[bit], vdd / 2, rising) for bit in THERMOMETER for rising in (True, False)]
     decisions = np.sort(np.concatenate(edges))
+    at_latch = []
     errors = []
     margins = []
     for start in samples:
@@ -82,25 +162,31 @@ def converter(folder, figures):
             raise MeasurementError(f"no single latch edge before tracking in the cycle at {start * 1e9:.2f} ns")
 
         # The end of the hold is the reference, so the latches' own kickback counts as error.
-        at_latch, at_end = sample_at(time, held, [lat[0], trk[0] - 50e-12])
-        errors.append(abs(at_latch - at_end))
+        latched, ending = sample_at(time, held, [lat[0], trk[0] - 50e-12])
+        at_latch.append(latched)
+        errors.append(abs(latched - ending))
 
-        # a comparator that changes its decision must do so before tracking starts again
-        late = decisions[(decisions > lat[0]) & (decisions < start + period * 1e-9)]
+        # A decision counts until the next latch edge, so one that lands after the cycle's end is not lost.
+        following = lat_rise[lat_rise > lat[0]]
+        end = following[0] if following.size else time[-1]
+        late = decisions[(decisions > lat[0]) & (decisions < end)]
         margins.append(trk[0] - (late.max() if late.size else lat[0]))
+
+    # compare the codes with an ideal quantization of the held samples
+    latency = match_latency(quantize(at_latch), cycle_codes(time, waves, figures))
     return {
         "sndr_db": sndr,
-        "latency_cycles": LATENCY_CYCLES,
+        "latency_cycles": latency,
         "settling_error_mv": 1e3 * max(errors),
         "decision_margin_ns": 1e9 * min(margins),
     }
 
 
 def tha(folder, figures):
-    time, waves = read_wrdata(folder / "held.txt", ["outp", "outn"])
+    time, waves = read_wrdata(folder / "held.txt", THA_VECTORS)
     instants = record_instants(figures, need(figures, "read_delay_ns"))
-    held = sample_at(time, waves["outp"] - waves["outn"], instants)
-    return {"sfdr_db": sfdr_db(held, SIGNAL_BIN)}
+    held = sample_at(time, waves["v(outp)"] - waves["v(outn)"], instants)
+    return {"sfdr_db": sfdr_db(held, signal_bin(figures))}
 
 
 def startup(folder, figures):

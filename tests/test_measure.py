@@ -6,7 +6,7 @@ import pytest
 from squall import post
 from squall.settling import settle_time
 from squall.spectrum import sfdr_db, sndr_db
-from squall.waves import MeasurementError, read_figures, read_wrdata, sample_at
+from squall.waves import MeasurementError, need, read_figures, read_wrdata, sample_at
 
 N = 64
 BIN = 3
@@ -56,16 +56,45 @@ def test_spectra_reject_short_or_broken_records():
 def test_read_wrdata_with_a_time_column_per_vector(tmp_path):
     path = tmp_path / "a.txt"
     path.write_text("0 1 0 2\n1e-9 3 1e-9 4\n2e-9 5 2e-9 6\n")
-    time, values = read_wrdata(path, ["x", "y"])
+    time, values = read_wrdata(path, ["v(x)", "v(y)"])
     assert list(time) == [0, 1e-9, 2e-9]
-    assert list(values["y"]) == [2, 4, 6]
+    assert list(values["v(y)"]) == [2, 4, 6]
 
 
-def test_read_wrdata_with_one_time_column_and_names(tmp_path):
+def test_read_wrdata_checks_the_names_of_a_single_scale_header(tmp_path):
+    # as ngspice 45 writes it with wr_singlescale and wr_vecnames
     path = tmp_path / "a.txt"
-    path.write_text("time v(x) v(y)\n0 1 2\n1e-9 3 4\n")
-    _, values = read_wrdata(path, ["x", "y"])
-    assert list(values["x"]) == [1, 3]
+    path.write_text(" time            v(d3)           v(xdut.outp)   \n"
+                    " 0.00000000e+00  1.00000000e+00  2.00000000e+00 \n"
+                    " 1.00000000e-09  3.00000000e+00  4.00000000e+00 \n")
+    _, values = read_wrdata(path, ["v(d3)", "v(xdut.outp)"], header=True)
+    assert list(values["v(d3)"]) == [1, 3]
+    assert list(values["v(xdut.outp)"]) == [2, 4]
+
+
+def test_read_wrdata_checks_the_names_of_a_header_per_vector(tmp_path):
+    path = tmp_path / "a.txt"
+    path.write_text("time v(x) time v(y)\n0 1 0 2\n1e-9 3 1e-9 4\n")
+    _, values = read_wrdata(path, ["v(x)", "v(y)"])
+    assert list(values["v(y)"]) == [2, 4]
+
+
+@pytest.mark.parametrize("header", ["time v(y) v(x)", "time v(x) v(z)", "v(x) v(y) time", "time v(x)"])
+def test_read_wrdata_rejects_swapped_or_wrong_names(tmp_path, header):
+    path = tmp_path / "a.txt"
+    columns = len(header.split())
+    path.write_text(header + "\n" + " ".join(["0"] * columns) + "\n" + " ".join(["1"] * columns) + "\n")
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, ["v(x)", "v(y)"])
+
+
+def test_read_wrdata_requires_the_header_unless_told(tmp_path):
+    path = tmp_path / "a.txt"
+    path.write_text("0 1 2\n1e-9 3 4\n")
+    with pytest.raises(MeasurementError, match="wr_vecnames"):
+        read_wrdata(path, ["v(x)", "v(y)"], header=True)
+    _, values = read_wrdata(path, ["v(x)", "v(y)"])
+    assert list(values["v(x)"]) == [1, 3]
 
 
 @pytest.mark.parametrize("text", [
@@ -74,6 +103,8 @@ def test_read_wrdata_with_one_time_column_and_names(tmp_path):
     "0 1 0 2\n",
     "0 1 0 2\n0 3 0 4\n",
     "0 1 1 1 1\n1e-9 2 2 2 2\n",
+    "0 1 0 2\n1e-9 nan 1e-9 4\n",
+    "0 1 0 2\n1e-9 3 2e-9 4\n",
 ])
 def test_read_wrdata_rejects_garbled_files(tmp_path, text):
     path = tmp_path / "a.txt"
@@ -89,8 +120,33 @@ def test_read_wrdata_rejects_a_missing_file(tmp_path):
 
 def test_read_figures_takes_the_last_value(tmp_path):
     path = tmp_path / "run.log"
-    path.write_text("gain = 0.5\nnoise\ngain = 0.98\nbad = nan\n")
-    assert read_figures(path) == {"gain": 0.98}
+    path.write_text("gain = 0.5\nnoise\ngain = 0.98\npower_w = 5.9e-03 from= 1.2e-08 to= 3.4e-07\n")
+    figures = read_figures(path)
+    assert need(figures, "gain") == 0.98
+    assert need(figures, "power_w") == 5.9e-3
+
+
+@pytest.mark.parametrize("garbled", ["nan", "2.3.1", "inf", "", "2.3 1", "high"])
+@pytest.mark.parametrize("order", [0, 1])
+def test_read_figures_refuses_a_name_printed_garbled(tmp_path, garbled, order):
+    lines = ["read_delay_ns = 2.3", f"read_delay_ns = {garbled}"]
+    if order:
+        lines.reverse()
+    path = tmp_path / "run.log"
+    path.write_text("period_ns = 5\n" + "\n".join(lines) + "\n")
+    figures = read_figures(path)
+    assert need(figures, "period_ns") == 5
+    if garbled:
+        with pytest.raises(MeasurementError, match="read_delay_ns"):
+            need(figures, "read_delay_ns")
+    else:
+        # "name =" with nothing after it is no figure line at all
+        assert need(figures, "read_delay_ns") == 2.3
+
+
+def test_need_refuses_a_missing_figure():
+    with pytest.raises(MeasurementError, match="printed no"):
+        need({}, "samples")
 
 
 def test_sample_at_refuses_instants_outside_the_record():
@@ -169,17 +225,80 @@ def write_run_log(folder, **figures):
     (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
 
 
-def test_tha_post_finds_the_sfdr_of_held_samples(tmp_path):
+def tha_run(folder, signal_bin=BIN, **extra):
+    """A held staircase of a full-scale tone and a 40 dB spur at bin 7, as the tha deck writes it."""
     period, first, delay = 5.0, 10.0, 2.3
     time = np.arange(0, (first + 70 * period) * 1e-9, 0.05e-9)
-    # a staircase that holds each sample for a whole period
-    index = np.clip(np.floor((time * 1e9 - first) / period), 0, N - 1)
-    held = tone(0.4, BIN)[index.astype(int)] + tone(0.004, 7)[index.astype(int)]
+    index = np.clip(np.floor((time * 1e9 - first) / period), 0, N - 1).astype(int)
+    held = tone(0.4, signal_bin)[index] + tone(0.004, 7)[index]
     data = np.column_stack([time, 1.1 + held / 2, time, 1.1 - held / 2])
-    np.savetxt(tmp_path / "held.txt", data)
-    write_run_log(tmp_path, first_sample_ns=first, period_ns=period, samples=N, read_delay_ns=delay)
+    np.savetxt(folder / "held.txt", data)
+    figures = dict(first_sample_ns=first, period_ns=period, samples=N, read_delay_ns=delay,
+                   tone_hz=(4 * N + signal_bin) / (N * period * 1e-9))
+    figures.update(extra)
+    write_run_log(folder, **{name: value for name, value in figures.items() if value is not None})
+
+
+@pytest.mark.parametrize("signal_bin", [BIN, 11])
+def test_tha_post_finds_the_sfdr_of_held_samples(tmp_path, signal_bin):
+    tha_run(tmp_path, signal_bin)
     results = post.tha(tmp_path, read_figures(tmp_path / "run.log"))
     assert results["sfdr_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_tha_post_fails_without_the_tone(tmp_path):
+    tha_run(tmp_path, tone_hz=None)
+    with pytest.raises(MeasurementError, match="tone_hz"):
+        post.tha(tmp_path, read_figures(tmp_path / "run.log"))
+
+
+def test_tha_post_fails_on_a_garbled_read_delay(tmp_path):
+    tha_run(tmp_path)
+    with open(tmp_path / "run.log", "a") as log:
+        log.write("read_delay_ns = 2.3.1\n")
+    with pytest.raises(MeasurementError, match="read_delay_ns"):
+        post.tha(tmp_path, read_figures(tmp_path / "run.log"))
+
+
+# signal bin and latency
+
+@pytest.mark.parametrize("tone_hz, signal_bin", [
+    (809.375e6, 3), (800e6 + 200e6 * 5 / 64, 5), (800e6 - 200e6 * 5 / 64, 5), (200e6 * 3 / 64, 3),
+    (1000e6 - 200e6 * 31 / 64, 31),
+])
+def test_signal_bin_folds_the_alias(tone_hz, signal_bin):
+    assert post.signal_bin({"tone_hz": tone_hz, "period_ns": 5.0, "samples": 64}) == signal_bin
+
+
+@pytest.mark.parametrize("tone_hz", [809.5e6, 809.375e6 * 1.0001, 800e6, 900e6, 100e6, 0.0, -809.375e6])
+def test_signal_bin_refuses_a_tone_that_is_not_coherent_or_lands_on_dc_or_nyquist(tone_hz):
+    with pytest.raises(MeasurementError):
+        post.signal_bin({"tone_hz": tone_hz, "period_ns": 5.0, "samples": 64})
+
+
+@pytest.mark.parametrize("figures", [{"period_ns": 5.0, "samples": 64}, {"tone_hz": 809.375e6, "period_ns": 5.0, "samples": 63.5}])
+def test_signal_bin_refuses_a_missing_tone_or_a_broken_record(figures):
+    with pytest.raises(MeasurementError):
+        post.signal_bin(figures)
+
+
+def test_quantize_puts_thresholds_at_whole_lsbs_from_minus_seven():
+    held = [-0.4, -0.351, -0.349, -0.001, 0.001, 0.349, 0.351, 0.4]
+    assert list(post.quantize(held)) == [0, 0, 1, 7, 8, 14, 15, 15]
+
+
+@pytest.mark.parametrize("lag", [0, 1, 2, 3, 4])
+def test_match_latency_finds_each_lag(lag):
+    ideal = np.clip(np.floor(tone(0.4, BIN, 0.2) / 0.05 + 8), 0, 15).astype(int)
+    output = np.concatenate([np.full(lag, -1), ideal, np.full(6 - lag, 7)])
+    assert post.match_latency(ideal, output) == lag
+
+
+@pytest.mark.parametrize("output", [np.full(70, 7), np.arange(70) % 16])
+def test_match_latency_refuses_codes_that_follow_no_lag(output):
+    ideal = np.clip(np.floor(tone(0.4, BIN, 0.2) / 0.05 + 8), 0, 15).astype(int)
+    with pytest.raises(MeasurementError):
+        post.match_latency(ideal, output)
 
 
 def test_startup_post_measures_against_the_reference_run(tmp_path):
@@ -214,16 +333,18 @@ def test_post_main_exits_non_zero_on_a_missing_deck_figure(tmp_path, monkeypatch
 
 # converter post script on a synthetic run
 
-def converter_run(folder, late_bits, latency=2, kicks=None):
-    """A converter run with an ideal quantizer behind a two-cycle encoder.
+def converter_run(folder, latency=2, decisions=(), kicks=None, cycles=4 * N + BIN, **extra):
+    """A converter run with an ideal quantizer behind an encoder of the given latency.
 
-    late_bits maps a cycle to (thermometer bit, decision delay after lat in ns);
-    the bit rises there and falls 0.1 ns after the next cycle's lat edge.
-    kicks maps a cycle to a step in mV of the held output 0.1 ns after lat.
+    The tone makes the given number of cycles in the record. decisions lists
+    (bit, cycle, delay in ns, rising): a rising thermometer bit goes high delay
+    after that cycle's latch edge and low 0.1 ns after the next one; a falling
+    bit goes high 0.1 ns after the previous latch edge and low delay after this
+    one. kicks maps a cycle to a step in mV of the held output 0.1 ns after lat.
     """
     period, first, vdd, step = 5.0, 12.5, 1.8, 0.01
     time = np.arange(0, first + (N + 3) * period, step)
-    held = tone(0.4, BIN, 0.2)
+    held = 0.4 * np.sin(2 * np.pi * cycles * np.arange(N) / N + 0.2)
     codes = np.clip(np.floor(held / 0.05 + 8), 0, 15).astype(int)
     cycle = np.floor((time - first) / period).astype(int)
     phase = (time - first) - cycle * period
@@ -239,39 +360,120 @@ def converter_run(folder, late_bits, latency=2, kicks=None):
     outn = 0.9 - held[record] / 2
     for index, kick in (kicks or {}).items():
         outp = outp + np.where((cycle == index) & (phase >= 2.6), kick * 1e-3, 0.0)
+
+    # thermometer bits step only where a decision is asked for
     thermometer = [np.zeros_like(time) for _ in range(15)]
-    for index, (bit, delay) in late_bits.items():
-        window = ((cycle == index) & (phase >= 2.5 + delay)) | ((cycle == index + 1) & (phase < 2.6))
+    moment = cycle * period + phase
+    for bit, index, delay, rising in decisions:
+        latch = index * period + 2.5
+        if rising:
+            window = (moment >= latch + delay) & (moment < latch + period + 0.1)
+        else:
+            window = (moment >= latch - period + 0.1) & (moment < latch + delay)
         thermometer[bit - 1] = np.where(window, vdd, thermometer[bit - 1])
+
     columns = [time * 1e-9] + bits + [outp, outn, lat, trk] + thermometer
-    np.savetxt(folder / "converter.txt", np.column_stack(columns))
-    write_run_log(folder, first_sample_ns=first, period_ns=period, samples=N, vdd=vdd)
+    np.savetxt(folder / "converter.txt", np.column_stack(columns), fmt="%.7g",
+               header=" ".join(["time"] + post.CONVERTER_VECTORS), comments="")
+    figures = dict(first_sample_ns=first, period_ns=period, samples=N, vdd=vdd, tone_hz=cycles / (N * period * 1e-9))
+    figures.update(extra)
+    write_run_log(folder, **{name: value for name, value in figures.items() if value is not None})
     return codes
 
 
+def run_converter_post(folder):
+    return post.converter(folder, read_figures(folder / "run.log"))
+
+
 def test_converter_post_reads_codes_two_cycles_late(tmp_path):
-    codes = converter_run(tmp_path, {})
-    results = post.converter(tmp_path, read_figures(tmp_path / "run.log"))
+    codes = converter_run(tmp_path)
+    results = run_converter_post(tmp_path)
     assert results["sndr_db"] == pytest.approx(sndr_db(codes - 7.5, BIN), abs=1e-9)
     assert results["latency_cycles"] == 2
     assert results["settling_error_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert results["decision_margin_ns"] == pytest.approx(1.2, abs=0.02)
 
 
-def test_converter_post_catches_a_latency_it_does_not_assume(tmp_path):
-    codes = converter_run(tmp_path, {}, latency=3)
-    results = post.converter(tmp_path, read_figures(tmp_path / "run.log"))
-    assert results["sndr_db"] < sndr_db(codes - 7.5, BIN) - 3
+@pytest.mark.parametrize("latency", [1, 2, 3])
+def test_converter_post_reads_back_each_latency(tmp_path, latency):
+    converter_run(tmp_path, latency=latency)
+    assert run_converter_post(tmp_path)["latency_cycles"] == latency
 
 
-@pytest.mark.parametrize("late_bits", [{5: (4, 0.4), 9: (9, 0.6)}, {5: (4, 0.6), 9: (9, 0.4)}])
-def test_converter_post_takes_the_latest_decision(tmp_path, late_bits):
-    converter_run(tmp_path, late_bits)
-    results = post.converter(tmp_path, read_figures(tmp_path / "run.log"))
-    assert results["decision_margin_ns"] == pytest.approx(1.2 - 0.6, abs=0.02)
+@pytest.mark.parametrize("latency", [1, 3])
+def test_converter_post_keeps_the_sndr_at_two_cycles(tmp_path, latency):
+    codes = converter_run(tmp_path, latency=latency)
+    # read two cycles after each sample: one code early, or one code late behind the reset's 0
+    shifted = np.append(codes[1:], codes[-1]) if latency == 1 else np.append(0, codes[:-1])
+    assert run_converter_post(tmp_path)["sndr_db"] == pytest.approx(sndr_db(shifted - 7.5, BIN), abs=1e-9)
 
 
-@pytest.mark.parametrize("kicks", [{7: 4.0, 30: -9.0}, {7: -9.0, 30: 4.0}])
+@pytest.mark.parametrize("cycles, signal_bin", [(4 * N + 5, 5), (4 * N - 5, 5), (3 * N + 13, 13)])
+def test_converter_post_takes_the_bin_from_the_tone(tmp_path, cycles, signal_bin):
+    codes = converter_run(tmp_path, cycles=cycles)
+    results = run_converter_post(tmp_path)
+    assert results["sndr_db"] == pytest.approx(sndr_db(codes - 7.5, signal_bin), abs=1e-9)
+    assert results["sndr_db"] > 20
+    assert results["latency_cycles"] == 2
+
+
+@pytest.mark.parametrize("tone_hz", [809.5e6, None, "nan"])
+def test_converter_post_fails_without_a_coherent_tone(tmp_path, tone_hz):
+    converter_run(tmp_path, tone_hz=tone_hz)
+    if tone_hz is None:
+        text = (tmp_path / "run.log").read_text()
+        assert "tone_hz" not in text
+    with pytest.raises(MeasurementError):
+        run_converter_post(tmp_path)
+
+
+def test_converter_post_fails_on_swapped_columns(tmp_path):
+    converter_run(tmp_path)
+    path = tmp_path / "converter.txt"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("v(xdut.t1) v(xdut.t2)", "v(xdut.t2) v(xdut.t1)")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="columns"):
+        run_converter_post(tmp_path)
+
+
+def test_converter_post_fails_on_a_file_without_names(tmp_path):
+    converter_run(tmp_path)
+    path = tmp_path / "converter.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(MeasurementError, match="wr_vecnames"):
+        run_converter_post(tmp_path)
+
+
+@pytest.mark.parametrize("decisions", [
+    [(4, 5, 0.4, True), (9, 5, 0.6, True)],
+    [(4, 5, 0.6, True), (9, 5, 0.4, True)],
+    [(4, 5, 0.2, True), (9, 30, 0.6, True)],
+    [(4, 5, 0.6, True), (9, 30, 0.2, True)],
+])
+def test_converter_post_takes_the_latest_decision(tmp_path, decisions):
+    converter_run(tmp_path, decisions=decisions)
+    assert run_converter_post(tmp_path)["decision_margin_ns"] == pytest.approx(1.2 - 0.6, abs=0.02)
+
+
+@pytest.mark.parametrize("decisions", [
+    [(4, 5, 0.2, True), (9, 20, 0.7, False)],
+    [(4, 5, 0.7, False), (9, 20, 0.2, True)],
+    [(4, 5, 0.7, False), (9, 5, 0.2, False)],
+])
+def test_converter_post_takes_a_late_falling_decision(tmp_path, decisions):
+    converter_run(tmp_path, decisions=decisions)
+    assert run_converter_post(tmp_path)["decision_margin_ns"] == pytest.approx(1.2 - 0.7, abs=0.02)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_converter_post_counts_a_decision_after_the_end_of_its_cycle(tmp_path, rising):
+    # 2.7 ns after the latch edge is 0.2 ns into the next cycle, before its latch edge
+    converter_run(tmp_path, decisions=[(4, 5, 0.3, True), (9, 20, 2.7, rising)])
+    assert run_converter_post(tmp_path)["decision_margin_ns"] == pytest.approx(1.2 - 2.7, abs=0.02)
+
+
+@pytest.mark.parametrize("kicks", [{7: 4.0, 30: -9.0}, {7: -9.0, 30: 4.0}, {7: 9.0, 30: -4.0}, {7: -4.0, 30: 9.0}])
 def test_converter_post_takes_the_largest_move_after_the_latch_edge(tmp_path, kicks):
-    converter_run(tmp_path, {}, kicks=kicks)
-    results = post.converter(tmp_path, read_figures(tmp_path / "run.log"))
-    assert results["settling_error_mv"] == pytest.approx(9.0, abs=0.01)
+    converter_run(tmp_path, kicks=kicks)
+    assert run_converter_post(tmp_path)["settling_error_mv"] == pytest.approx(9.0, abs=0.01)
