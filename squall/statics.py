@@ -1,5 +1,6 @@
 """Comparator trip-point search"""
 
+import math
 import os
 import re
 import shutil
@@ -10,15 +11,19 @@ from pathlib import Path
 CHANNELS = range(1, 16)
 LSB_MV = 50.0
 SEARCH_SPAN_MV = 40.0
-RESOLUTION_MV = 0.05
-# follower output common mode of each corner, from the follower bench
-FOLLOWER_COMMON_MODE = {"typical": 0.89, "slow": 1.08, "fast": 0.72}
+# seven halvings of the 80 mV span
+RESOLUTION_MV = 0.625
+INPUT_COMMON_MODE = 0.40
 REFERENCE_LOW = 0.70
 REFERENCE_HIGH = 1.10
 SOURCE_OHMS = 50
 REFERENCE_OHMS = 10
-CLOCK_PERIOD_NS = 5.0
-READ_AT_NS = 4.8
+CYCLE_NS = 4.5
+CLOCK_RISE_NS = 2.5
+READ_AT_NS = 4.4
+# both follower outputs must lie in this window above the input and below the supply, in V
+FOLLOWER_HEADROOM = 0.2
+FOLLOWER_IMBALANCE = 0.025
 ENVIRONMENT = ("CORNER", "PROCESS", "VDD", "TEMP", "SEED", "HEADER", "NETLIST", "DIR")
 
 
@@ -40,6 +45,8 @@ class Bisection:
     def __init__(self, low, high):
         if len(low) != len(high) or any(a >= b for a, b in zip(low, high)):
             raise SearchError("every bracket needs its low end below its high end")
+        self.start_low = list(low)
+        self.start_high = list(high)
         self.low = list(low)
         self.high = list(high)
 
@@ -59,15 +66,13 @@ class Bisection:
     def width(self):
         return max(b - a for a, b in zip(self.low, self.high))
 
+    def unmoved(self):
+        """Indices of brackets that kept one of their starting ends, so every decision went one way."""
+        return [index for index in range(len(self.low))
+                if self.low[index] == self.start_low[index] or self.high[index] == self.start_high[index]]
+
     def trip_points(self):
         return self.midpoints()
-
-
-def check_bracket(low_decisions, high_decisions, names):
-    """Each channel must read 0 at its low end and 1 at its high end."""
-    bad = [name for name, low, high in zip(names, low_decisions, high_decisions) if low or not high]
-    if bad:
-        raise SearchError(f"no trip point within the search span for channel {', '.join(map(str, bad))}")
 
 
 def parse_levels(text, channels):
@@ -110,13 +115,74 @@ def find_errors(text):
             if re.match(r"\s*(error|fatal)\b", line, re.I) or "aborted" in line or "Timestep too small" in line]
 
 
-def deck(header, netlist, common_mode, channels):
-    lines = ["Comparator trip-point search", f'.include "{header}"', f'.include "{netlist}"', ""]
+def supply_and_ladder(header, netlist, title):
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"', ""]
     lines += ["* supplies and bias", "vdd vdd 0 {vdd}", "vss vss 0 0", "ibias vdd ibias 20u", "xbias ibias vbp vdd vss bias", ""]
     lines += ["* ladder", f"vrefn refn_source 0 {REFERENCE_LOW}", f"rrefn refn_source t0 {REFERENCE_OHMS}",
               f"vrefp refp_source 0 {REFERENCE_HIGH}", f"rrefp refp_source t16 {REFERENCE_OHMS}",
               "xladder t0 t16 " + " ".join(f"t{k}" for k in range(1, 16)) + " vss ladder", ""]
-    lines += ["* latch clock", f"vclk clk_source 0 pulse(0 {{vdd}} {CLOCK_PERIOD_NS / 2}n 50p 50p {CLOCK_PERIOD_NS / 2 - 0.05}n {CLOCK_PERIOD_NS}n)",
+    # Plain Newton steps never reach the preamps' operating point, so go straight to gmin stepping.
+    # KLU solves these matrices about a third faster than the default solver.
+    lines += ["* solver settings", ".option noopiter klu", ""]
+    return lines
+
+
+def follower_deck(header, netlist):
+    """The track-and-hold in track at the input common mode, loaded by the 17 preamps on the ladder."""
+    lines = supply_and_ladder(header, netlist, "Follower common mode in track")
+    lines += ["* hold the switches on", f"vtrk trk_source 0 {{vdd}}", f"rtrk trk_source trk {SOURCE_OHMS}",
+              "vtrk_b trk_b_source 0 0", f"rtrk_b trk_b_source trk_b {SOURCE_OHMS}", ""]
+    lines += ["* inputs at the common mode", f"vinp inp_source 0 dc {INPUT_COMMON_MODE}", f"rinp inp_source inp {SOURCE_OHMS}",
+              f"vinn inn_source 0 dc {INPUT_COMMON_MODE}", f"rinn inn_source inn {SOURCE_OHMS}",
+              "xtha inp inn outp outn trk trk_b vbp vdd vss tha", ""]
+    lines.append("* preamps, pair A on tap k and pair B on tap 16-k")
+    lines += [f"xpre{k} outp outn t{k} t{16 - k} pp{k} pn{k} ibias vdd vss preamp" for k in range(17)]
+    lines += ["", ".control", "op", "let follower_p = v(outp)", "let follower_n = v(outn)",
+              'echo "@follower $&follower_p $&follower_n"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_follower(text, vdd):
+    """Output common mode of the follower from its '@follower P N' line, judged against absolute limits."""
+    errors = find_errors(text)
+    if errors:
+        raise OutputError("ngspice: " + "; ".join(errors[:3]))
+    found = [line.split() for line in text.splitlines() if line.startswith("@follower")]
+    if len(found) != 1 or len(found[0]) != 3:
+        raise OutputError("no single '@follower' line with two levels")
+    try:
+        outp, outn = float(found[0][1]), float(found[0][2])
+    except ValueError:
+        raise OutputError(f"garbled follower levels: {' '.join(found[0][1:])}") from None
+    for level in (outp, outn):
+        if not INPUT_COMMON_MODE + FOLLOWER_HEADROOM <= level <= vdd - FOLLOWER_HEADROOM:
+            raise SearchError(f"a follower output of {level:.4f} V lies outside {INPUT_COMMON_MODE + FOLLOWER_HEADROOM:g} "
+                              f"to {vdd - FOLLOWER_HEADROOM:g} V")
+    if abs(outp - outn) > FOLLOWER_IMBALANCE:
+        raise SearchError(f"the follower outputs differ by {1e3 * abs(outp - outn):.1f} mV at zero input")
+    return (outp + outn) / 2
+
+
+def program(*arguments):
+    """ngspice with its output line-buffered, so that messages on stderr stay between lines."""
+    command = ["ngspice", *map(str, arguments)]
+    return ["stdbuf", "-oL", *command] if shutil.which("stdbuf") else command
+
+
+def follower_common_mode(header, netlist, folder, vdd):
+    deck_path = folder / "follower.sp"
+    deck_path.write_text(follower_deck(header, netlist))
+    done = subprocess.run(program("-b", deck_path), cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "follower.ngspice.log").write_text(done.stdout)
+    if done.returncode:
+        raise OutputError(f"ngspice exited with {done.returncode} on {deck_path.name}")
+    return parse_follower(done.stdout, vdd)
+
+
+def deck(header, netlist, common_mode, channels):
+    lines = supply_and_ladder(header, netlist, "Comparator trip-point search")
+    lines += ["* latch clock", f"vclk clk_source 0 pulse(0 {{vdd}} {CLOCK_RISE_NS:g}n 50p 50p "
+              f"{CYCLE_NS - CLOCK_RISE_NS - 0.1:g}n {CYCLE_NS:g}n)",
               f"rclk clk_source clk {SOURCE_OHMS}", ""]
     lines.append("* channels, each with its own input pair")
     for k in channels:
@@ -130,15 +196,23 @@ def deck(header, netlist, common_mode, channels):
     return "\n".join(lines) + "\n"
 
 
-def trial_commands(common_mode, differences_mv, channels):
-    """Set every channel's differential input, run one clock cycle and read each q."""
-    commands = []
+def trial_commands(common_mode, differences_mv, channels, trial, trials):
+    """Set every channel's differential input, run one clock cycle and read each q.
+
+    The trials are the cycles of one transient, paused at the end of each.
+    The first starts it from the operating point at its own inputs, and each
+    later one changes the inputs where the last paused, 2.5 ns ahead of its
+    latch edge.
+    """
+    commands = [] if trial == 1 else ["delete all"]
     for k, difference in zip(channels, differences_mv):
         half = difference / 2000
         commands += [f"alter vinp{k} dc = {common_mode + half:.9f}", f"alter vinn{k} dc = {common_mode - half:.9f}"]
-    commands.append(f"tran 20p {CLOCK_PERIOD_NS - 0.1:g}n")
+    commands.append(f"stop when time > {CYCLE_NS * trial:g}n")
+    commands.append(f"tran 20p {CYCLE_NS * (trials + 1):g}n 0 250p" if trial == 1 else "resume")
+    read_at = CYCLE_NS * (trial - 1) + READ_AT_NS
     for k in channels:
-        commands += [f"unlet level{k}", f"meas tran level{k} find v(q{k}) at={READ_AT_NS:g}n", f'echo "@level {k} $&level{k}"']
+        commands += [f"unlet level{k}", f"meas tran level{k} find v(q{k}) at={read_at:g}n", f'echo "@level {k} $&level{k}"']
     return commands
 
 
@@ -146,19 +220,19 @@ class Ngspice:
     """One ngspice in pipe mode, so the mismatch sample stays drawn between trials."""
 
     def __init__(self, deck_path, log_path):
-        program = ["ngspice", "-p", str(deck_path)]
-        if shutil.which("stdbuf"):
-            program = ["stdbuf", "-oL", *program]
         self.log = open(log_path, "w")
-        self.process = subprocess.Popen(program, cwd=deck_path.parent, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.process = subprocess.Popen(program("-p", deck_path), cwd=deck_path.parent, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.count = 0
 
     def run(self, commands):
         self.count += 1
         marker = f"@end {self.count}"
-        self.process.stdin.write("\n".join([*commands, f'echo "{marker}"']) + "\n")
-        self.process.stdin.flush()
+        try:
+            self.process.stdin.write("\n".join([*commands, f'echo "{marker}"']) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise OutputError(f"ngspice ended before batch {self.count} (exit {self.process.wait()})") from None
         text = []
         for line in self.process.stdout:
             self.log.write(line)
@@ -173,6 +247,8 @@ class Ngspice:
             self.process.stdin.close()
         except BrokenPipeError:
             pass
+        for line in self.process.stdout:
+            self.log.write(line)
         code = self.process.wait()
         self.log.close()
         return code
@@ -185,13 +261,11 @@ def read_environment():
     missing = [name for name in ("CORNER", "VDD", "HEADER", "NETLIST", "DIR") if not settings[name]]
     if missing:
         raise SearchError("not run by signoff: missing " + ", ".join(f"SIGNOFF_{name}" for name in missing))
-    if settings["CORNER"] not in FOLLOWER_COMMON_MODE:
-        raise SearchError(f"no follower common mode for corner {settings['CORNER']}")
     return settings
 
 
-def evaluate(session, common_mode, differences_mv, channels, vdd):
-    text = session.run(trial_commands(common_mode, differences_mv, channels))
+def evaluate(session, common_mode, differences_mv, channels, vdd, trial=1, trials=1):
+    text = session.run(trial_commands(common_mode, differences_mv, channels, trial, trials))
     errors = find_errors(text)
     if errors:
         raise OutputError("ngspice: " + "; ".join(errors[:3]))
@@ -202,18 +276,19 @@ def search(session, common_mode, vdd, channels=CHANNELS):
     """Every channel's trip point in mV, differential, found together."""
     channels = list(channels)
     ideal = [ideal_threshold_mv(k) for k in channels]
-    low = [value - SEARCH_SPAN_MV for value in ideal]
-    high = [value + SEARCH_SPAN_MV for value in ideal]
+    bisection = Bisection([value - SEARCH_SPAN_MV for value in ideal], [value + SEARCH_SPAN_MV for value in ideal])
 
-    print(f"checking the brackets, {SEARCH_SPAN_MV:g} mV either side of each ideal threshold", flush=True)
-    check_bracket(evaluate(session, common_mode, low, channels, vdd), evaluate(session, common_mode, high, channels, vdd), channels)
+    # halve every bracket until it is narrow enough
+    trials = math.ceil(math.log2(2 * SEARCH_SPAN_MV / RESOLUTION_MV))
+    print(f"searching {SEARCH_SPAN_MV:g} mV either side of each ideal threshold in {trials} trials", flush=True)
+    for trial in range(1, trials + 1):
+        bisection.record(evaluate(session, common_mode, bisection.midpoints(), channels, vdd, trial, trials))
+        print(f"trial {trial}: bracket {bisection.width():.4f} mV", flush=True)
 
-    bisection = Bisection(low, high)
-    step = 0
-    while bisection.width() > RESOLUTION_MV:
-        step += 1
-        bisection.record(evaluate(session, common_mode, bisection.midpoints(), channels, vdd))
-        print(f"step {step}: bracket {bisection.width():.4f} mV", flush=True)
+    # A bracket that still holds an end of the span saw only one decision, so its trip point may lie outside.
+    outside = [channels[index] for index in bisection.unmoved()]
+    if outside:
+        raise SearchError(f"no trip point within the search span for channel {', '.join(map(str, outside))}")
     return bisection.trip_points()
 
 
@@ -221,12 +296,16 @@ def main():
     try:
         settings = read_environment()
         vdd = float(settings["VDD"])
-        common_mode = FOLLOWER_COMMON_MODE[settings["CORNER"]]
         folder = Path(settings["DIR"])
+
+        # read the follower's common mode in track
+        common_mode = follower_common_mode(settings["HEADER"], settings["NETLIST"], folder, vdd)
+        print(f"follower_common_mode_v = {common_mode:.5f}", flush=True)
+
+        # search the trip points at that level
         deck_path = folder / "statics.sp"
         deck_path.write_text(deck(settings["HEADER"], settings["NETLIST"], common_mode, CHANNELS))
-        print(f"follower common mode {common_mode:g} V, deck {deck_path}", flush=True)
-
+        print(f"deck {deck_path}", flush=True)
         session = Ngspice(deck_path, folder / "statics.ngspice.log")
         try:
             trip_points = search(session, common_mode, vdd)

@@ -1,11 +1,12 @@
 """Tests of the comparator trip-point search."""
 
+import os
 import re
 
 import pytest
 
 from squall import statics
-from squall.statics import (Bisection, OutputError, SearchError, check_bracket, decide, evaluate, ideal_threshold_mv,
+from squall.statics import (Bisection, OutputError, SearchError, decide, evaluate, ideal_threshold_mv, parse_follower,
                             parse_levels, search)
 
 VDD = 1.8
@@ -27,7 +28,10 @@ class FakeSession:
             found = re.match(r"alter vin([pn])(\d+) dc = (\S+)", command)
             if found:
                 inputs.setdefault(int(found[2]), {})[found[1]] = float(found[3])
-        assert any(command.startswith("tran ") for command in commands)
+        # the first trial starts the transient, and each later one resumes it for one more cycle
+        assert ("tran" in {command.split()[0] for command in commands}) == (self.trials == 1)
+        assert ("resume" in commands) == (self.trials > 1)
+        assert f"stop when time > {statics.CYCLE_NS * self.trials:g}n" in commands
         lines = []
         for channel, sides in sorted(inputs.items()):
             assert (sides["p"] + sides["n"]) / 2 == pytest.approx(COMMON_MODE)
@@ -76,17 +80,26 @@ def test_search_finds_every_trip_point_with_its_sign():
     assert found[7] - ideal_threshold_mv(8) == pytest.approx(-6.4, abs=statics.RESOLUTION_MV)
 
 
-def test_search_fails_when_a_trip_point_is_out_of_reach():
+@pytest.mark.parametrize("shift", [statics.SEARCH_SPAN_MV + 1, -statics.SEARCH_SPAN_MV - 1])
+def test_search_fails_when_a_trip_point_is_out_of_reach(shift):
     trips = {k: ideal_threshold_mv(k) for k in statics.CHANNELS}
-    trips[5] += statics.SEARCH_SPAN_MV + 1
+    trips[5] += shift
     with pytest.raises(SearchError, match="channel 5"):
         search(FakeSession(trips), COMMON_MODE, VDD)
 
 
-@pytest.mark.parametrize("low, high", [([True, False], [True, True]), ([False, False], [True, False])])
-def test_bracket_fails_at_either_end(low, high):
-    with pytest.raises(SearchError):
-        check_bracket(low, high, [1, 2])
+def test_search_takes_seven_trials():
+    session = FakeSession({k: ideal_threshold_mv(k) + 0.3 * k for k in statics.CHANNELS})
+    search(session, COMMON_MODE, VDD)
+    assert session.trials == 7
+
+
+@pytest.mark.parametrize("decisions", [[True] * 7, [False] * 7])
+def test_bisection_flags_a_bracket_that_kept_an_end(decisions):
+    bisection = Bisection([-40.0, -40.0], [40.0, 40.0])
+    for above in decisions:
+        bisection.record([above, not above])
+    assert bisection.unmoved() == [0, 1]
 
 
 def test_threshold_ladder_runs_from_minus_to_plus_seven_lsb():
@@ -122,7 +135,160 @@ def test_no_logic_level_raises(level):
         decide([level], VDD)
 
 
+@pytest.mark.parametrize("trial", [1, 2, 7])
+def test_each_trial_reads_its_own_cycle_after_the_latch_edge(trial):
+    commands = statics.trial_commands(COMMON_MODE, [1.0, -2.0], [3, 9], trial, 7)
+    start = statics.CYCLE_NS * (trial - 1)
+    reads = [float(found[1]) for found in (re.search(r"at=(\S+)n$", command) for command in commands) if found]
+    assert len(reads) == 2
+    assert all(start + statics.CLOCK_RISE_NS + 1.0 < read < start + statics.CYCLE_NS for read in reads)
+    assert commands.index(f"stop when time > {start + statics.CYCLE_NS:g}n") < commands.index("resume" if trial > 1 else
+                                                                                              next(c for c in commands if c.startswith("tran")))
+    assert "alter vinp3 dc = 1.100500000" in commands and "alter vinn9 dc = 1.101000000" in commands
+
+
 def test_ngspice_error_raises():
     session = FakeSession({1: 0.0}, text_for=lambda text: "Error: no such vector q1\n" + text)
     with pytest.raises(OutputError, match="ngspice"):
         evaluate(session, COMMON_MODE, [1.0], [1], VDD)
+
+
+# follower level
+
+def test_follower_deck_holds_the_switches_on_and_loads_the_outputs_with_17_preamps():
+    text = statics.follower_deck("h.spice", "n.spice")
+    assert re.search(r"^xtha inp inn outp outn trk trk_b vbp vdd vss tha$", text, re.M)
+    assert re.search(r"^vtrk trk_source 0 \{vdd\}$", text, re.M) and re.search(r"^vtrk_b trk_b_source 0 0$", text, re.M)
+    assert re.search(r"^rinp inp_source inp 50$", text, re.M) and re.search(r"^vinn inn_source 0 dc 0.4$", text, re.M)
+    preamps = re.findall(r"^xpre(\d+) outp outn t(\d+) t(\d+) .* preamp$", text, re.M)
+    assert [(int(k), int(a), int(b)) for k, a, b in preamps] == [(k, k, 16 - k) for k in range(17)]
+
+
+@pytest.mark.parametrize("text, level", [("@follower 0.901 0.899\n", 0.9), ("noise\n@follower 1.08 1.07\n", 1.075)])
+def test_follower_level_is_the_mean_of_the_outputs(text, level):
+    assert parse_follower(text, VDD) == pytest.approx(level)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "@follower 0.9\n",
+    "@follower 0.9 high\n",
+    "@follower 0.9 0.9\n@follower 0.9 0.9\n",
+    "Error: no such vector outp\n@follower 0.9 0.9\n",
+    "op simulation(s) aborted\n@follower 0.9 0.9\n",
+])
+def test_follower_level_refuses_garbled_or_failed_output(text):
+    with pytest.raises(OutputError):
+        parse_follower(text, VDD)
+
+
+@pytest.mark.parametrize("outp, outn", [(0.55, 0.55), (1.65, 1.65), (0.90, 0.86), (0.86, 0.90)])
+def test_follower_level_refuses_a_state_outside_the_window(outp, outn):
+    with pytest.raises(SearchError):
+        parse_follower(f"@follower {outp} {outn}\n", VDD)
+
+
+# the whole command against a stand-in ngspice
+
+STAND_IN = r'''#!/usr/bin/env python3
+import os, re, sys
+
+level = float(os.environ["STAND_IN_FOLLOWER"])
+offsets = [float(value) for value in os.environ["STAND_IN_OFFSETS"].split(",")]
+if sys.argv[1] == "-b":
+    deck = open(sys.argv[2]).read()
+    assert "xtha inp inn outp outn trk trk_b vbp vdd vss tha" in deck
+    print("Note: stand-in operating point")
+    print(f"@follower {level + 0.002} {level - 0.002}")
+    sys.exit(int(os.environ.get("STAND_IN_FOLLOWER_EXIT", "0")))
+
+inputs = {}
+for line in sys.stdin:
+    line = line.strip()
+    found = re.match(r"alter vin([pn])(\d+) dc = (\S+)", line)
+    if found:
+        inputs.setdefault(int(found[2]), {})[found[1]] = float(found[3])
+    found = re.match(r'echo "@level (\d+) \$&level\d+"', line)
+    if found:
+        k = int(found[1])
+        common_mode = (inputs[k]["p"] + inputs[k]["n"]) / 2
+        if abs(common_mode - level) > 1e-6:
+            print(f"Error: channel {k} driven at {common_mode} V")
+        difference_mv = 1000 * (inputs[k]["p"] - inputs[k]["n"])
+        print(f"@level {k} {1.8 if difference_mv > 50 * (k - 8) + offsets[k - 1] else 0.0}")
+    found = re.match(r'echo "(@end \d+)"', line)
+    if found:
+        print(found[1], flush=True)
+    if line == "quit":
+        break
+sys.exit(int(os.environ.get("STAND_IN_EXIT", "0")))
+'''
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """A stand-in ngspice on PATH, whose comparators trip at known offsets, and the settings that signoff gives."""
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text(STAND_IN)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+    run = tmp_path / "run"
+    run.mkdir()
+    for name, value in {"CORNER": "typical", "PROCESS": "tt", "VDD": "1.8", "TEMP": "27", "SEED": "1",
+                        "HEADER": run / "header.spice", "NETLIST": run / "cells.spice", "DIR": run}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.setenv("STAND_IN_FOLLOWER", "0.8734")
+    return monkeypatch
+
+
+def printed_figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+@pytest.mark.parametrize("offset_8", [3.3, -4.4])
+def test_main_reports_channel_8_with_the_sign_of_its_trip_point(stand_in, capsys, offset_8):
+    offsets = [0.5 * k - 4.0 for k in statics.CHANNELS]
+    offsets[7] = offset_8
+    stand_in.setenv("STAND_IN_OFFSETS", ",".join(map(str, offsets)))
+    assert statics.main() == 0
+    figures = printed_figures(capsys.readouterr().out)
+    # a trip point above the ideal threshold is a positive offset
+    assert figures["offset_mv"] == pytest.approx(offset_8, abs=statics.RESOLUTION_MV / 2)
+    assert figures["offset_mv_8"] == figures["offset_mv"]
+    for k in statics.CHANNELS:
+        assert figures[f"offset_mv_{k}"] == pytest.approx(offsets[k - 1], abs=statics.RESOLUTION_MV / 2)
+    assert figures["follower_common_mode_v"] == pytest.approx(0.8734)
+
+
+def test_main_drives_the_channels_at_the_follower_level(stand_in, capsys):
+    # the stand-in prints an error for any channel off the level that its follower run gave
+    stand_in.setenv("STAND_IN_OFFSETS", ",".join(["1.0"] * 15))
+    stand_in.setenv("STAND_IN_FOLLOWER", "1.0412")
+    assert statics.main() == 0
+    assert printed_figures(capsys.readouterr().out)["follower_common_mode_v"] == pytest.approx(1.0412)
+
+
+@pytest.mark.parametrize("variable, value", [("STAND_IN_EXIT", "1"), ("STAND_IN_FOLLOWER_EXIT", "1"),
+                                             ("STAND_IN_FOLLOWER", "0.45")])
+def test_main_fails_when_a_simulation_fails(stand_in, capsys, variable, value):
+    stand_in.setenv("STAND_IN_OFFSETS", ",".join(["1.0"] * 15))
+    stand_in.setenv(variable, value)
+    assert statics.main() == 1
+    captured = capsys.readouterr()
+    assert "statics:" in captured.err
+    assert "offset_mv" not in captured.out
+
+
+def test_main_fails_when_a_channel_has_no_trip_point_in_the_span(stand_in, capsys):
+    offsets = ["1.0"] * 15
+    offsets[2] = "45"
+    stand_in.setenv("STAND_IN_OFFSETS", ",".join(offsets))
+    assert statics.main() == 1
+    assert "channel 3" in capsys.readouterr().err
+
+
+def test_main_fails_outside_signoff(stand_in, capsys):
+    stand_in.delenv("SIGNOFF_HEADER")
+    assert statics.main() == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
