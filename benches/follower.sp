@@ -30,9 +30,13 @@ vtrkb trkb_drive 0 0
 rtrk trk_drive trk 50
 rtrkb trkb_drive trk_b 50
 
+* hold the latches evaluating, as lat is while trk is high
+vlat lat_drive 0 {vdd}
+rlat lat_drive lat 50
+
 xdut inp inn outp outn trk trk_b vbp vdd_tha vss tha
 xbias ibias vbp vdd_bias vss bias
-xload outp outn vrefn vrefp ibias vdd vss tha_load
+xload outp outn vrefn vrefp ibias lat vdd vss tha_load
 
 .control
 * measure the operating point

@@ -30,7 +30,7 @@ rsrcn sign inn 50
 xclkgen clk trk trk_b lat enc_clk vdd vss clkgen
 xdut inp inn outp outn trk trk_b vbp vdd vss tha
 xbias ibias vbp vdd vss bias
-xload outp outn vrefn vrefp ibias vdd vss tha_load
+xload outp outn vrefn vrefp ibias lat vdd vss tha_load
 
 .save v(outp) v(outn) v(xdut.wellp) v(xdut.welln) v(trk) v(vdd)
 

@@ -33,7 +33,7 @@ rsrcn sign inn 50
 xclkgen clk trk trk_b lat enc_clk vdd vss clkgen
 xdut inp inn outp outn trk trk_b vbp vdd_tha vss tha
 xbias ibias vbp vdd vss bias
-xload outp outn vrefn vrefp ibias vdd vss tha_load
+xload outp outn vrefn vrefp ibias lat vdd vss tha_load
 
 .save v(outp) v(outn) v(trk) v(vdd_tha) v(tonep)
 .save @m.xdut.xcsrcp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat]
