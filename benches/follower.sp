@@ -49,12 +49,14 @@ let cs_p = v(vdd_tha) - v(outp) - abs(@m.xdut.xcsrcp.msky130_fd_pr__pfet_01v8[vd
 let cs_n = v(vdd_tha) - v(outn) - abs(@m.xdut.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat])
 let msf_margin_mv = 1000*min(sf_p, sf_n)
 let mcs_margin_mv = 1000*min(cs_p, cs_n)
+let well_error_mv = 1000*max(abs(v(xdut.wellp) - v(outp)), abs(v(xdut.welln) - v(outn)))
 let tha_power_mw = -1000*v(vdd_tha)*i(vsup_tha)
 let bias_power_mw = -1000*v(vdd_bias)*i(vsup_bias)
 echo "vout_cm = $&vout_cm"
 echo "msf_vsg = $&msf_vsg"
 echo "msf_margin_mv = $&msf_margin_mv"
 echo "mcs_margin_mv = $&mcs_margin_mv"
+echo "well_error_mv = $&well_error_mv"
 echo "tha_power_mw = $&tha_power_mw"
 echo "bias_power_mw = $&bias_power_mw"
 let common = v(sigp)
