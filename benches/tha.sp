@@ -37,6 +37,7 @@ xload outp outn vrefn vrefp ibias lat vdd vss tha_load
 
 .save v(outp) v(outn) v(trk) v(vdd_tha) v(tonep)
 .save @m.xdut.xcsrcp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xextp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xextn.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
 * run two cycles, then record 64 samples
@@ -61,6 +62,12 @@ let mcs_p = v(vdd_tha) - v(outp) - abs(@m.xdut.xcsrcp.msky130_fd_pr__pfet_01v8[v
 let mcs_n = v(vdd_tha) - v(outn) - abs(@m.xdut.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat])
 let mcs_margin_min_mv = 1000*min(vecmin(mcs_p), vecmin(mcs_n))
 echo "mcs_margin_min_mv = $&mcs_margin_min_mv"
+
+* find the least extra device headroom
+let ext_p = v(vdd_tha) - v(outp) - abs(@m.xdut.xextp.msky130_fd_pr__pfet_01v8[vdsat])
+let ext_n = v(vdd_tha) - v(outn) - abs(@m.xdut.xextn.msky130_fd_pr__pfet_01v8[vdsat])
+let ext_margin_min_mv = 1000*min(vecmin(ext_p), vecmin(ext_n))
+echo "ext_margin_min_mv = $&ext_margin_min_mv"
 
 * estimate the settling time constant in hold
 * The error against the end of the hold is read 0.5 and 1 ns after each of the
