@@ -1,35 +1,53 @@
-clkgen edges, delays and power into the track-and-hold_s, latch and encoder loads
+clkgen edges, delays and power into the track-and-hold, latch and encoder loads
 
 .include ../cells/clkgen.sp
+.include ../cells/tha.sp
+.include ../cells/bias.sp
+.include ../cells/tha_load.sp
 
-* supply and clock
-vsupply vdd 0 {vdd}
+.param vcm_in=0.4
+
+* power the generator on its own
+vsupply vdd_clock 0 {vdd}
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+iref vdd ibias 20u
+
+* clock through 50 ohm
 vclk clk_source 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 rclk clk_source clk 50
 
 * generator under test
-xclkgen clk trk trk_b lat enc_clk vdd 0 clkgen
+xclkgen clk trk trk_b lat enc_clk vdd_clock vss clkgen
 
-* switch and dummy gates
-* Their channels sit at the input common mode, as in the track-and-hold_s.
-vcommon common 0 0.4
-xswitch_p common trk common 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xswitch_n common trk common 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xdummy_p common trk_b common 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xdummy_n common trk_b common 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* load trk and trk_b with the track-and-hold
+* Its switches and dummies see the input common mode through 50 ohm, as in the converter.
+vinp inp_source 0 {vcm_in}
+rinp inp_source inp 50
+vinn inn_source 0 {vcm_in}
+rinn inn_source inn 50
+xtha inp inn outp outn trk trk_b vbp vdd vss tha
+xbias ibias vbp vdd vss bias
 
-* latch and encoder clock inputs
-clatch_clocks lat 0 300f
-cencoder_bridge enc_clk 0 10f
+* load lat with the comparator array
+vrefp vrefp_source 0 1.10
+rrefp vrefp_source vrefp 10
+vrefn vrefn_source 0 0.70
+rrefn vrefn_source vrefn 10
+xload outp outn vrefn vrefp ibias lat vdd vss tha_load
 
-.save v(vdd) v(clk) v(trk) v(trk_b) v(lat) v(enc_clk) i(vsupply)
-.tran 2p 30n
+* encoder clock input
+cencoder_bridge enc_clk vss 10f
+
+.options klu
+.save v(vdd_clock) v(clk) v(trk) v(trk_b) v(lat) v(enc_clk) i(vsupply)
+.tran 2p 20n 0 10p
 
 .control
 run
 
-* measure one cycle after start-up
-let supply = v(vdd)[0]
+* measure the third cycle
+let supply = v(vdd_clock)[0]
 let half = supply / 2
 let high = supply * 0.9
 let low = supply * 0.1
@@ -44,13 +62,13 @@ let enc_delay_s = unset
 let dummy_skew_s = unset
 let supply_current_a = unset
 
-meas tran trk_fall_delay_s trig v(clk) val=$&half fall=1 td=18n targ v(trk) val=$&half fall=1 td=18n
-meas tran trk_fall_s trig v(trk) val=$&high fall=1 td=18n targ v(trk) val=$&low fall=1 td=18n
-meas tran hold_s trig v(trk) val=$&half fall=1 td=18n targ v(trk) val=$&half rise=1 td=18n
-meas tran lat_delay_s trig v(clk) val=$&half rise=1 td=18n targ v(lat) val=$&half rise=1 td=18n
-meas tran enc_delay_s trig v(clk) val=$&half fall=1 td=18n targ v(enc_clk) val=$&half rise=1 td=18n
-meas tran dummy_skew_s trig v(trk) val=$&half fall=1 td=18n targ v(trk_b) val=$&half rise=1 td=18n
-meas tran supply_current_a avg i(vsupply) from=10n to=30n
+meas tran trk_fall_delay_s trig v(clk) val=$&half fall=1 td=13n targ v(trk) val=$&half fall=1 td=13n
+meas tran trk_fall_s trig v(trk) val=$&high fall=1 td=13n targ v(trk) val=$&low fall=1 td=13n
+meas tran hold_s trig v(trk) val=$&half fall=1 td=13n targ v(trk) val=$&half rise=1 td=13n
+meas tran lat_delay_s trig v(clk) val=$&half rise=1 td=13n targ v(lat) val=$&half rise=1 td=13n
+meas tran enc_delay_s trig v(clk) val=$&half fall=1 td=13n targ v(enc_clk) val=$&half rise=1 td=13n
+meas tran dummy_skew_s trig v(trk) val=$&half fall=1 td=13n targ v(trk_b) val=$&half rise=1 td=13n
+meas tran supply_current_a avg i(vsupply) from=8n to=18n
 
 * print only what was measured
 let failed = 0
