@@ -21,9 +21,11 @@ rrefn vrefn_source vrefn 10
 vclk clk_drive 0 pulse({vdd} 0 2.5n 50p 50p 2.45n 5n)
 rclk clk_drive clk 50
 
-* drive the full-scale tone through 50 ohm
-vinp sigp 0 sin({vcm_in} {full_scale} 809.375meg 0 0 0)
-vinn sign 0 sin({vcm_in} {-full_scale} 809.375meg 0 0 0)
+* hold the input at full scale through 50 ohm
+* A DC input holds the same levels every cycle, so the reference needs only a few cycles.
+* At full scale one follower sits at the top of its swing, where its current source has the least headroom.
+vinp sigp 0 {vcm_in + full_scale}
+vinn sign 0 {vcm_in - full_scale}
 rsrcp sigp inp 50
 rsrcn sign inn 50
 
@@ -32,17 +34,32 @@ xdut inp inn outp outn trk trk_b vbp vdd vss tha
 xbias ibias vbp vdd vss bias
 xload outp outn vrefn vrefp ibias lat vdd vss tha_load
 
-.save v(outp) v(outn) v(xdut.wellp) v(xdut.welln) v(trk) v(vdd)
+.options klu
+.save v(outp) v(outn) v(xdut.wellp) v(xdut.welln) v(trk) v(vdd) v(inp) v(inn)
 
 .control
 * power up from zero on every node
-tran 50p 3000n uic
+* The post script asks the last 300 ns of reads to stay inside the band, so this 800 ns run
+* fails any start-up slower than 500 ns, well inside the 2000 ns limit.
+tran 50p 800n 0 1n uic
 wrdata startup.txt v(outp) v(outn) v(xdut.wellp) v(xdut.welln)
 
-* rerun from the operating point at full supply
+* average the input common mode over the last 20 ns
+let run_end = time[length(time) - 1]
+let window_start = run_end - 20n
+let input_p = -1
+let input_n = -1
+meas tran input_p avg v(inp) from=$&window_start to=$&run_end
+meas tran input_n avg v(inn) from=$&window_start to=$&run_end
+if (input_p > 0) & (input_n > 0)
+  let input_cm = (input_p + input_n)/2
+  echo "input_cm = $&input_cm"
+end
+
+* rerun 50 ns from the operating point at full supply
 let vdd_final = v(vdd)[length(v(vdd)) - 1]
 alter @vsup[pwl] = [ 0 $&vdd_final 100n $&vdd_final ]
-tran 50p 3000n
+tran 50p 50n 0 1n
 wrdata reference.txt v(outp) v(outn) v(xdut.wellp) v(xdut.welln)
 
 * read 2.3 ns after each sampling edge
@@ -54,6 +71,8 @@ if first_edge > 0
   echo "first_read_ns = $&first_read_ns"
 end
 echo "period_ns = 5"
+echo "pattern_ns = 20"
+echo "dwell_ns = 300"
 echo "band_mv = 12.5"
 .endc
 .end

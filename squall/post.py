@@ -110,13 +110,45 @@ def startup(folder, figures):
     period = need(figures, "period_ns") * 1e-9
     first = need(figures, "first_read_ns") * 1e-9
     band = need(figures, "band_mv") * 1e-3
-    end = min(time[-1], reference_time[-1])
-    instants = np.arange(first, end, period)
-    if instants.size < 2:
-        raise MeasurementError("the runs hold fewer than two reads")
+    pattern = need(figures, "pattern_ns") * 1e-9
+    dwell = need(figures, "dwell_ns") * 1e-9
+    input_common = need(figures, "input_cm")
+    reads = int(round(pattern / period))
+    if reads < 2 or abs(reads * period - pattern) > 1e-6 * pattern:
+        raise MeasurementError(f"a pattern of {pattern * 1e9:g} ns is no whole number of cycles")
+
+    # read both runs once a cycle in hold
+    instants = np.arange(first, time[-1] - 1e-6 * period, period)
+    reference_instants = np.arange(first, reference_time[-1] - 1e-6 * period, period)
+    if instants.size < 2 * reads or reference_instants.size < 2 * reads:
+        raise MeasurementError("each run must hold two patterns of reads")
     values = [sample_at(time, waves[name], instants) for name in names]
-    targets = [sample_at(reference_time, reference[name], instants) for name in names]
-    return {"settle_ns": 1e9 * settle_time(instants, values, targets, band)}
+    repeats = [sample_at(reference_time, reference[name], reference_instants) for name in names]
+
+    # Take the reference's last pattern as its steady state, once it repeats the pattern before it.
+    last = reference_instants.size - reads
+    for name, repeat in zip(names, repeats):
+        drift = np.max(np.abs(repeat[last:] - repeat[last - reads:last]))
+        if drift > band / 4:
+            raise MeasurementError(f"the reference {name} moves {1e3 * drift:.2f} mV from one pattern to the next")
+    phase = last + (np.arange(instants.size) - last) % reads
+    targets = [repeat[phase] for repeat in repeats]
+
+    # A state that has only just entered the band may still be moving, so it must stay there for dwell_ns.
+    settled = settle_time(instants, values, targets, band)
+    if instants[-1] - settled < dwell:
+        raise MeasurementError(
+            f"inside the band only from {1e9 * settled:.1f} ns to the last read at {1e9 * instants[-1]:.1f} ns")
+
+    # judge the last pattern of the start-up run against absolute levels
+    outp, outn, wellp, welln = (value[-reads:] for value in values)
+    well_error = np.max(np.maximum(np.abs(wellp - outp), np.abs(welln - outn)))
+    follower_vsg = np.mean(outp + outn) / 2 - input_common
+    return {
+        "settle_ns": 1e9 * settled,
+        "end_well_error_mv": 1e3 * well_error,
+        "end_follower_vsg_mv": 1e3 * follower_vsg,
+    }
 
 
 BENCHES = {"converter": converter, "tha": tha, "startup": startup}

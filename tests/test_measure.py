@@ -182,24 +182,79 @@ def test_tha_post_finds_the_sfdr_of_held_samples(tmp_path):
     assert results["sfdr_db"] == pytest.approx(40.0, abs=0.01)
 
 
-def test_startup_post_measures_against_the_reference_run(tmp_path):
-    time = np.arange(0, 3000e-9, 0.1e-9)
-    reference = np.full_like(time, 1.1)
-    ramped = reference - decay(time, 1.0, 100e-9)
-    columns = [time]
-    for _ in range(4):
-        columns.append(ramped)
-    np.savetxt(tmp_path / "startup.txt", np.column_stack(columns))
-    np.savetxt(tmp_path / "reference.txt", np.column_stack([time] + [reference] * 4))
-    write_run_log(tmp_path, period_ns=5, first_read_ns=2.3, band_mv=12.5)
-    results = post.startup(tmp_path, read_figures(tmp_path / "run.log"))
+def held_pattern(time, period=5e-9):
+    """Held follower outputs that repeat every 64 cycles, as with the 809 MHz tone."""
+    level = tone(0.2, BIN)[np.floor(time / period).astype(int) % N]
+    return 1.08 + level / 2, 1.08 - level / 2
+
+
+def startup_run(folder, startup_ns=2000, reference_ns=650, tau=100e-9, wells=(0.0, 0.0), drift=0.0, **figures):
+    """A start-up run that decays by tau onto the held pattern, and its reference run.
+
+    wells offsets each well from its output; drift adds that much per pattern to the reference.
+    """
+    for name, stop, error in (("startup.txt", startup_ns, 1.0), ("reference.txt", reference_ns, 0.0)):
+        time = np.arange(0, stop * 1e-9, 0.1e-9)
+        outp, outn = held_pattern(time)
+        outp = outp - error * decay(time, 1.0, tau) + (0 if error else drift * time / 320e-9)
+        outn = outn - error * decay(time, 1.0, tau)
+        columns = [time, outp, outn, outp + wells[0], outn + wells[1]]
+        np.savetxt(folder / name, np.column_stack(columns))
+    log = dict(period_ns=5, first_read_ns=2.3, band_mv=12.5, pattern_ns=320, dwell_ns=300, input_cm=0.4)
+    log.update(figures)
+    write_run_log(folder, **{name: value for name, value in log.items() if value is not None})
+    return read_figures(folder / "run.log")
+
+
+def test_startup_post_measures_against_the_reference_pattern(tmp_path):
+    # 1 V decays into 12.5 mV after 438.2 ns; the last read outside is at 437.3 ns
+    results = post.startup(tmp_path, startup_run(tmp_path))
+    assert results["settle_ns"] == pytest.approx(437.3, abs=0.01)
+    assert results["end_follower_vsg_mv"] == pytest.approx(680.0, abs=0.01)
+    assert results["end_well_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_startup_post_reads_the_reference_in_phase(tmp_path):
+    # a reference read one cycle out of phase would differ by tens of mV at the end
+    results = post.startup(tmp_path, startup_run(tmp_path, startup_ns=1003, reference_ns=771))
     assert results["settle_ns"] == pytest.approx(437.3, abs=0.01)
 
 
+@pytest.mark.parametrize("wells", [(0.007, -0.019), (-0.019, 0.007)])
+def test_startup_post_takes_the_worse_well_in_either_order(tmp_path, wells):
+    results = post.startup(tmp_path, startup_run(tmp_path, wells=wells))
+    assert results["end_well_error_mv"] == pytest.approx(19.0, abs=1e-6)
+
+
+def test_startup_post_fails_for_a_slow_tail(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path, startup_run(tmp_path, tau=10e-6))
+
+
+def test_startup_post_fails_when_the_band_is_entered_too_late(tmp_path):
+    # 1 V with 200 ns enters the band at 876.4 ns, 124 ns before the end of a 1000 ns run
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path, startup_run(tmp_path, startup_ns=1000, tau=200e-9))
+    assert post.startup(tmp_path, startup_run(tmp_path, startup_ns=1200, tau=200e-9))["settle_ns"] == pytest.approx(872.3)
+
+
+def test_startup_post_fails_when_the_reference_drifts(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path, startup_run(tmp_path, drift=0.004))
+
+
+@pytest.mark.parametrize("figures", [
+    dict(pattern_ns=None), dict(dwell_ns=None), dict(input_cm=None), dict(pattern_ns=322.5),
+    dict(startup_ns=600), dict(reference_ns=600)])
+def test_startup_post_fails_on_a_missing_figure_or_a_short_run(tmp_path, figures):
+    runs = {name: figures.pop(name) for name in ("startup_ns", "reference_ns") if name in figures}
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path, startup_run(tmp_path, **runs, **figures))
+
+
 def test_startup_post_fails_without_the_reference(tmp_path):
-    time = np.arange(0, 100e-9, 1e-9)
-    np.savetxt(tmp_path / "startup.txt", np.column_stack([time] * 5))
-    write_run_log(tmp_path, period_ns=5, first_read_ns=2.3, band_mv=12.5)
+    startup_run(tmp_path)
+    (tmp_path / "reference.txt").unlink()
     with pytest.raises(MeasurementError):
         post.startup(tmp_path, read_figures(tmp_path / "run.log"))
 
