@@ -59,6 +59,8 @@ echo "period_ns = 5"
 echo "samples = 64"
 echo "tone_hz = 809.375e6"
 echo "read_delay_ns = 2.3"
+set wr_singlescale
+set wr_vecnames
 wrdata held.txt v(outp) v(outn)
 
 * find the least current source headroom

@@ -22,6 +22,7 @@ CONVERTER_SIGNALS = list(BITS) + ["outp", "outn", "lat", "trk"] + list(THERMOMET
 CONVERTER_VECTORS = ([f"v({bit})" for bit in BITS] + [f"v(xdut.{name})" for name in ("outp", "outn", "lat", "trk")]
                      + [f"v(xdut.{bit})" for bit in THERMOMETER])
 THA_VECTORS = ["v(outp)", "v(outn)"]
+STARTUP_VECTORS = ["v(outp)", "v(outn)", "v(xdut.wellp)", "v(xdut.welln)"]
 
 
 def crossings(time, values, level, rising=True):
@@ -183,7 +184,7 @@ def converter(folder, figures):
 
 
 def tha(folder, figures):
-    time, waves = read_wrdata(folder / "held.txt", THA_VECTORS)
+    time, waves = read_wrdata(folder / "held.txt", THA_VECTORS, header=True)
     instants = record_instants(figures, need(figures, "read_delay_ns"))
     held = sample_at(time, waves["v(outp)"] - waves["v(outn)"], instants)
     return {"sfdr_db": sfdr_db(held, signal_bin(figures))}
@@ -191,8 +192,10 @@ def tha(folder, figures):
 
 def startup(folder, figures):
     names = ["outp", "outn", "wellp", "welln"]
-    time, waves = read_wrdata(folder / "startup.txt", names)
-    reference_time, reference = read_wrdata(folder / "reference.txt", names)
+    time, vectors = read_wrdata(folder / "startup.txt", STARTUP_VECTORS, header=True)
+    reference_time, reference_vectors = read_wrdata(folder / "reference.txt", STARTUP_VECTORS, header=True)
+    waves = dict(zip(names, (vectors[vector] for vector in STARTUP_VECTORS)))
+    reference = dict(zip(names, (reference_vectors[vector] for vector in STARTUP_VECTORS)))
     period = need(figures, "period_ns") * 1e-9
     first = need(figures, "first_read_ns") * 1e-9
     band = need(figures, "band_mv") * 1e-3

@@ -231,8 +231,8 @@ def tha_run(folder, signal_bin=BIN, **extra):
     time = np.arange(0, (first + 70 * period) * 1e-9, 0.05e-9)
     index = np.clip(np.floor((time * 1e9 - first) / period), 0, N - 1).astype(int)
     held = tone(0.4, signal_bin)[index] + tone(0.004, 7)[index]
-    data = np.column_stack([time, 1.1 + held / 2, time, 1.1 - held / 2])
-    np.savetxt(folder / "held.txt", data)
+    data = np.column_stack([time, 1.1 + held / 2, 1.1 - held / 2])
+    np.savetxt(folder / "held.txt", data, header="time v(outp) v(outn)", comments="")
     figures = dict(first_sample_ns=first, period_ns=period, samples=N, read_delay_ns=delay,
                    tone_hz=(4 * N + signal_bin) / (N * period * 1e-9))
     figures.update(extra)
@@ -318,7 +318,7 @@ def startup_run(folder, startup_ns=2000, reference_ns=650, tau=100e-9, wells=(0.
         outp = outp - error * decay(time, 1.0, tau) + (0 if error else drift * time / 320e-9)
         outn = outn - error * decay(time, 1.0, tau)
         columns = [time, outp, outn, outp + wells[0], outn + wells[1]]
-        np.savetxt(folder / name, np.column_stack(columns))
+        np.savetxt(folder / name, np.column_stack(columns), header=" ".join(["time"] + post.STARTUP_VECTORS), comments="")
     log = dict(period_ns=5, first_read_ns=2.3, band_mv=12.5, pattern_ns=320, dwell_ns=300, input_cm=0.4)
     log.update(figures)
     write_run_log(folder, **{name: value for name, value in log.items() if value is not None})
@@ -379,7 +379,7 @@ def test_startup_post_fails_without_the_reference(tmp_path):
 
 
 def test_post_main_exits_non_zero_on_a_missing_deck_figure(tmp_path, monkeypatch, capsys):
-    np.savetxt(tmp_path / "held.txt", np.column_stack([np.arange(3.0)] * 3))
+    np.savetxt(tmp_path / "held.txt", np.column_stack([np.arange(3.0)] * 3), header="time v(outp) v(outn)", comments="")
     (tmp_path / "run.log").write_text("period_ns = 5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["tha"]) == 1
@@ -532,3 +532,22 @@ def test_converter_post_counts_a_decision_after_the_end_of_its_cycle(tmp_path, r
 def test_converter_post_takes_the_largest_move_after_the_latch_edge(tmp_path, kicks):
     converter_run(tmp_path, kicks=kicks)
     assert run_converter_post(tmp_path)["settling_error_mv"] == pytest.approx(9.0, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["startup.txt", "reference.txt"])
+def test_startup_post_fails_on_swapped_well_columns(tmp_path, name):
+    startup_run(tmp_path)
+    path = tmp_path / name
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("v(xdut.wellp) v(xdut.welln)", "v(xdut.welln) v(xdut.wellp)")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="columns"):
+        post.startup(tmp_path, read_figures(tmp_path / "run.log"))
+
+
+def test_tha_post_fails_without_the_vector_names(tmp_path):
+    tha_run(tmp_path)
+    path = tmp_path / "held.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(MeasurementError, match="wr_vecnames"):
+        post.tha(tmp_path, read_figures(tmp_path / "run.log"))
