@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of squall-sampler was reviewed before design work began, by reviewers who had no part in it and had only the specification and the plan. Each finding below was shown on a concrete case. A second reading of the plan added cases 11 to 13. The revisions made during the first transistor-level cut (ladder moved to 0.70 to 1.10 V, 300 fF hold capacitors, neutralization capacitors, the coupling and bias of the extra device, the inverted encoder clock, larger preamp pairs) were reviewed in the same way, which added cases 14 and 15. The table gives each failing case, its severity, the fix that went into the design and the run or test that covers it. "Open" means that the covering run is not built yet, and the item stands in ``signoff/pending``.
+The plan of squall-sampler was reviewed before design work began, by reviewers who had no part in it and had only the specification and the plan. Each finding below was shown on a concrete case. A second reading of the plan added cases 11 to 13. The revisions made during the first transistor-level cut (ladder moved to 0.70 to 1.10 V, 300 fF hold capacitors, neutralization capacitors, the coupling and bias of the extra device, the inverted encoder clock, larger preamp pairs) were reviewed in the same way, which added cases 14 and 15. A review of the first whole converter, and its runs at the crossed corners of the supply, temperature and passive ranges, added cases 16 to 27. The table gives each failing case, its severity, the fix that went into the design and the run or test that covers it. "Open" means that the covering run is not built yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - A 10 ps tracking time constant needs a switch whose channel charge gives about 130 mV of pedestal.
      - major
      - Ron x Cs is budgeted at 28 ps for 40 dB SFDR at the slow corner, with a 40 um switch and a half-size dummy, which give about 17 ps at the top of the swing at the slow corner.
-     - ``tha`` bench prints sfdr_db and pedestal_mv at every corner. The sweep of trk fall time and dummy width is open.
+     - ``tha`` bench prints sfdr_db and pedestal_mv at every corner. ``make sweep-trk`` sweeps the trk fall time and the dummy width at slow into ``doc/sweep_trk.rst``.
    * - 5
      - The offset budget left out the second pair and load of each threshold.
      - major
@@ -46,7 +46,7 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - The start-up figure was undefined: timed from a 1 us ramp it always reads long, and pedestal steps keep a tight band from being entered.
      - major
      - A 100 ns ramp from zero with no operating point, read once a cycle in hold, against a reference run (case 12).
-     - ``startup`` bench at slow; unit tests of the settling code. Run. The run with the replica bias removed is open.
+     - ``startup`` bench at slow; unit tests of the settling code. Run. The planted fault ``replica_followers_removed`` fails the well bias row (case 24).
    * - 8
      - Replica followers at the ladder ends would unbalance the ladder and shrink the LSB to 40 mV.
      - major, fallback only
@@ -56,7 +56,7 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - The encoder latency was given as two cycles with one register.
      - minor
      - Input and output registers, two cycles. D is read mid-cycle.
-     - ``converter`` reads D 2.5 cycles after each sample and prints latency_cycles. The encoder's own bench is open.
+     - ``converter`` measures the latency (case 19). The encoder's own bench is open.
    * - 10
      - The jitter budget of 12 ps gives 22.0 dB, not 21 dB.
      - minor
@@ -70,7 +70,7 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
    * - 12
      - Start-up measured against the run's own final value passes a circuit that starts in a wrong state, or one whose bias settles with a 10 us time constant.
      - major
-     - The start-up run is compared once a cycle with a reference run started at the operating point, with the same clock and input, to 3000 ns, and fails if the end values differ.
+     - The start-up run is compared once a cycle with a reference run started at the operating point, with the same clock and input, and fails if the end values differ. Since case 24 the reference is a 50 ns steady state and the start-up run lasts 800 ns, of which the last 300 ns must lie inside the band.
      - ``startup`` bench and its post script; unit tests with a stuck waveform and a slow tail. Run.
    * - 13
      - At the slow corner the follower common mode sits about 0.15 V above the ladder, each pair steers most of its tail at the threshold, and a 3.3 % tail mismatch adds about 6 mV of offset, for a total near 8 mV.
