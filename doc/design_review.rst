@@ -87,3 +87,48 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - minor
      - The follower bench takes every gain from .ac at 10 MHz, at the operating point and at both ends of the held range. The model must take the follower's gain and distortion from held samples of a transient.
      - ``follower`` bench. The model's part is open.
+   * - 16
+     - CI failed on a slower machine of the project's kind (2.0 GHz cores): one converter run took 9.3 minutes of CPU, the three converter runs passed their 15-minute time-out with every corner and mismatch sample running at once, and the whole of CI took 196 minutes of CPU.
+     - blocker
+     - The converter restores trtol 7, which ngspice lowers to 1 for XSPICE devices, and uses KLU. statics runs its trip-point search as cycles of one paused transient. The start-up bench uses a DC full-scale input, a short steady-state reference and an 800 ns run. Each bench's time-out is at least ten times its CPU time on this kind of machine.
+     - ``.ci/run``, with the CPU time of each bench and of the whole run in the README. Run.
+   * - 18
+     - statics and the ladder bench drove the preamps at a follower common mode copied by hand for each corner name (0.89, 1.08 and 0.72 V), so a new corner or a changed follower left them stale. At fs the follower sits near 0.76 V, and the ladder bench, assuming 0.89 V, passed a threshold row that fails.
+     - major
+     - Both drive the preamps from the real track-and-hold in track, with its input at 0.40 V, in the same run: statics reads the level from an operating point before its search, and the ladder bench sweeps the track-and-hold itself.
+     - ``statics`` and ``ladder`` at every corner and at the crossed corners (``make crossed``). Run.
+   * - 19
+     - latency_cycles was printed as a constant, and a coherent record shifted by one sample gives the same SNDR, so a one-cycle latency error passed. The signal bin was the constant 3, so any other coherent tone gave a meaningless SNDR.
+     - major
+     - The converter's post script finds the lag at which the output codes equal an ideal quantization of the held samples, and a project row holds it at exactly 2. SNDR is taken at the designed latency with no search. The bin comes from the tone that the deck prints, and a tone that is not coherent fails.
+     - ``converter`` at every corner (row latency); unit tests of the lag, the bin and a non-coherent tone. Run.
+   * - 20
+     - decision_margin_ns was printed but held by no row, so a late comparator failed nothing. A decision that landed after the next sampling edge was counted in no cycle.
+     - major
+     - A project row holds the margin at 0.2 ns or more. Decisions count until the next latch edge.
+     - ``converter`` at every corner (row decision_margin); unit tests with two decisions in one cycle, a late falling decision, a decision past the cycle's end and kicks of both signs in both orders. Run.
+   * - 21
+     - A garbled figure (``read_delay_ns = nan`` or ``2.3.1``) after a good one of the same name kept the good value, and swapped wrdata columns passed because the header was ignored.
+     - major
+     - A name printed even once without a finite number fails where it is needed. The converter, tha and startup decks write their vector names, and the readers compare them with the columns that they expect.
+     - Unit tests of the readers, of the post scripts and of ``statics.main`` (reported channel, sign of the offset, a non-zero ngspice exit). Run.
+   * - 22
+     - The preamplifier outputs of the track-and-hold benches were unloaded, so the track-and-hold did not see the preamps' real input capacitance, Miller part included, nor the latches' kickback.
+     - major
+     - ``cells/tha_load.sp`` loads each preamp with its latch, clocked by lat as in the converter. SFDR fell by 0.2 to 0.3 dB and the pedestal at slow rose from 7.9 to 9.5 mV.
+     - ``tha``, ``follower``, ``startup`` and ``clkgen`` benches. Run.
+   * - 24
+     - The start-up run was judged only against a reference run of the same netlist, which shares any wiring fault. With the replica followers removed the wells end at the supply (1.71 V at slow), outp moves by about 80 mV, and settle_ns still passed.
+     - major
+     - The follower bench prints the well bias error at the operating point (project row, at most 30 mV at every corner). The start-up bench prints the end state's well error and follower Vsg, held in absolute windows.
+     - ``follower`` (row well_bias_error), ``startup`` (rows startup_well_error and startup_follower_vsg), planted fault ``replica_followers_removed``. Run.
+   * - 25
+     - The clock generator bench drove a 20/10 um switch and dummy, half of the real ones, and a 300 fF latch estimate. trk fell in 36.5 ps instead of 51.8 ps, and the dummy skew at slow read 3.2 ps instead of 28.6 ps.
+     - minor
+     - The bench drives the real track-and-hold and its comparator array.
+     - ``clkgen`` at every corner. Run.
+   * - 26
+     - The extra device is the PMOS nearest triode (about 146 mV of Vsd - Vdsat at slow against 282 mV for the current source), and no bench printed it.
+     - major
+     - The tha bench prints its smallest Vsd - Vdsat over a full-scale cycle, and a project row holds it at 50 mV or more.
+     - ``tha`` at every corner (row ext_headroom). Run.
