@@ -1,19 +1,34 @@
-Ladder and preamplifier DC bench
+Ladder and preamplifier thresholds behind the track-and-hold
 
+.include ../cells/tha.sp
+.include ../cells/bias.sp
 .include ../cells/ladder.sp
 .include ../cells/preamp.sp
 .include ../cells/latch.sp
-.include ../cells/bias.sp
 
-* Set the follower common mode of the corner, from the follower bench (1.71 V slow, 1.8 V typical, 1.89 V fast)
-.param vcm = {vdd < 1.75 ? 1.08 : (vdd > 1.85 ? 0.72 : 0.89)}
+.param vcm_in=0.40
 
 * supplies and bias, the preamps on their own supply for their current
 vdd vdd 0 {vdd}
 vddpre vddpre 0 {vdd}
 vss vss 0 0
-ibias vdd ibias 20u
+iref vdd ibias 20u
 xbias ibias vbp vdd vss bias
+
+* hold the track-and-hold in track through 50 ohm
+vtrk trk_src 0 {vdd}
+rtrk trk_src trk 50
+vtrkb trkb_src 0 0
+rtrkb trkb_src trk_b 50
+
+* drive its inputs about vcm_in through 50 ohm per side
+vdiff diff 0 dc 0 ac 1
+vcm cm 0 {vcm_in}
+einp inp_src cm diff 0 0.5
+einn inn_src cm diff 0 -0.5
+rinp inp_src inp 50
+rinn inn_src inn 50
+xtha inp inn outp outn trk trk_b vbp vdd vss tha
 
 * drive the ladder ends through 10 ohm reference buffers
 vrefn refn_src 0 0.70
@@ -22,21 +37,11 @@ vrefp refp_src 0 1.10
 rrefp refp_src t16 10
 xladder t0 t16 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss ladder
 
-* stand in for the follower outputs
-* The floating source sets the difference and the equal resistors to vcm centre it, so that one
-* source sweeps the input at a fixed common mode.
-vcm cm 0 {vcm}
-vin inp_src inn_src dc 0 ac 1
-rcmp inp_src cm 1k
-rcmn inn_src cm 1k
-rinp inp_src outp 50
-rinn inn_src outn 50
-
 * hold the latches in reset
 vclk clk_src 0 0
 rclk clk_src clk 50
 
-* load the ladder with 15 channels and the two dummies
+* load the follower with 15 channels and the two dummies
 xpre1 outp outn t1 t15 pp1 pn1 ibias vddpre vss preamp
 xlat1 pp1 pn1 clk q1 vdd vss latch
 xpre2 outp outn t2 t14 pp2 pn2 ibias vddpre vss preamp
@@ -69,15 +74,17 @@ xpre15 outp outn t15 t1 pp15 pn15 ibias vddpre vss preamp
 xlat15 pp15 pn15 clk q15 vdd vss latch
 xdummy0 outp outn t0 t16 pp0 pn0 ibias vddpre vss preamp
 xdummy16 outp outn t16 t0 pp16 pn16 ibias vddpre vss preamp
+cwire_pp0 pp0 pn0 5f  $ estimated wire, stands in for a latch input
+cwire_pp16 pp16 pn16 5f  $ estimated wire, stands in for a latch input
 
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
-.save v(inp_src) v(inn_src) v(outp) v(outn) v(pp1) v(pn1) v(pp2) v(pn2) v(pp3) v(pn3) v(pp4) v(pn4) v(pp5) v(pn5) v(pp6) v(pn6) v(pp7) v(pn7)
+.save v(diff) v(outp) v(outn) v(pp1) v(pn1) v(pp2) v(pn2) v(pp3) v(pn3) v(pp4) v(pn4) v(pp5) v(pn5) v(pp6) v(pn6) v(pp7) v(pn7)
 .save v(pp8) v(pn8) v(pp9) v(pn9) v(pp10) v(pn10) v(pp11) v(pn11) v(pp12) v(pn12) v(pp13) v(pn13) v(pp14) v(pn14)
 .save v(pp15) v(pn15) v(vddpre) i(vrefp) i(vddpre)
 
 .control
 
-* read the ladder thresholds
+* read the ladder thresholds and the follower common mode
 op
 let thr = vector(16)
 let thr[0] = v(t0) - v(t16)
@@ -101,9 +108,11 @@ let lsb = 1000*(thr[1,15] - thr[0,14])
 let lsb_min_mv = vecmin(lsb)
 let lsb_max_mv = vecmax(lsb)
 let ladder_ua = -1e6*i(vrefp)
+let vout_cm = (v(outp) + v(outn))/2
 echo "lsb_min_mv = $&lsb_min_mv"
 echo "lsb_max_mv = $&lsb_max_mv"
 echo "ladder_ua = $&ladder_ua"
+echo "vout_cm = $&vout_cm"
 
 * report the preamp current
 let preamp_ua = -1e6*i(vddpre)/17
@@ -111,11 +120,13 @@ let preamp_uw = preamp_ua*v(vddpre)
 echo "preamp_ua = $&preamp_ua"
 echo "preamp_uw = $&preamp_uw"
 
-* find each channel's trip point in a sweep across the full range
-dc vin -0.45 0.45 5m
-let input = v(inp_src) - v(inn_src)
+* find each channel's trip point against the held differential
+dc vdiff -0.5 0.5 5m
+let input = v(outp) - v(outn)
+let drive = v(diff)
 let last = length(input) - 1
 let trip = 0*vector(16)
+let trip_drive = 0*vector(16)
 let preamp_error = 0*vector(16)
 let found = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -124,7 +135,9 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let flips = mean(abs(above[1,last] - above[0,last-1]))*last
   if (above[0] = 0) & (above[last] = 1) & (flips < 1.5)
     let upper = floor((1 - mean(above))*(last + 1) + 0.5)
-    let trip[$k] = input[upper-1] - out[upper-1]*(input[upper] - input[upper-1])/(out[upper] - out[upper-1])
+    let share = out[upper-1]/(out[upper-1] - out[upper])
+    let trip[$k] = input[upper-1] + share*(input[upper] - input[upper-1])
+    let trip_drive[$k] = drive[upper-1] + share*(drive[upper] - drive[upper-1])
     let mirror = 16 - $k
     set mirror = "$&mirror"
     let preamp_error[$k] = trip[$k] - (v(t$k)[0] - v(t$mirror)[0])
@@ -149,8 +162,8 @@ if found = 15
   let tau_at = 0*vector(16)
   foreach k 1 8 15
     setplot dc1
-    let at = trip[$k]
-    alter vin dc = $&at
+    let at = trip_drive[$k]
+    alter vdiff dc = $&at
     ac dec 20 1meg 20g
     let gain = mag((v(pp$k) - v(pn$k))/(v(outp) - v(outn)))
     let top = length(gain) - 1
@@ -172,9 +185,17 @@ if found = 15
   let preamp_gain_1 = gain_at[1]
   let preamp_gain_8 = gain_at[8]
   let preamp_gain_15 = gain_at[15]
+  let measured = vector(3)
+  let measured[0] = gain_at[1]
+  let measured[1] = gain_at[8]
+  let measured[2] = gain_at[15]
+  let preamp_gain_min = vecmin(measured)
+  let preamp_gain_max = vecmax(measured)
   echo "preamp_gain_1 = $&preamp_gain_1"
   echo "preamp_gain_8 = $&preamp_gain_8"
   echo "preamp_gain_15 = $&preamp_gain_15"
+  echo "preamp_gain_min = $&preamp_gain_min"
+  echo "preamp_gain_max = $&preamp_gain_max"
   if (tau_at[1] > 0) & (tau_at[8] > 0) & (tau_at[15] > 0)
     let preamp_tau_ns = vecmax(tau_at)
     echo "preamp_tau_ns = $&preamp_tau_ns"
