@@ -6,7 +6,7 @@ Ladder and preamplifier thresholds behind the track-and-hold
 .include ../cells/preamp.sp
 .include ../cells/latch.sp
 
-.param vcm_in=0.40
+.param vcm_in=0.40 vref_bottom=0.70 vref_top=1.10
 
 * supplies and bias, the preamps on their own supply for their current
 vdd vdd 0 {vdd}
@@ -21,8 +21,8 @@ rtrk trk_src trk 50
 vtrkb trkb_src 0 0
 rtrkb trkb_src trk_b 50
 
-* drive its inputs about vcm_in through 50 ohm per side
-vdiff diff 0 dc 0 ac 1
+* drive its inputs about vcm_in through 50 ohm per side, ramping the difference
+vdiff diff 0 dc 0 ac 1 pwl(0 -0.5 1u 0.5 2u -0.5)
 vcm cm 0 {vcm_in}
 einp inp_src cm diff 0 0.5
 einn inn_src cm diff 0 -0.5
@@ -31,9 +31,9 @@ rinn inn_src inn 50
 xtha inp inn outp outn trk trk_b vbp vdd vss tha
 
 * drive the ladder ends through 10 ohm reference buffers
-vrefn refn_src 0 0.70
+vrefn refn_src 0 {vref_bottom}
 rrefn refn_src t0 10
-vrefp refp_src 0 1.10
+vrefp refp_src 0 {vref_top}
 rrefp refp_src t16 10
 xladder t0 t16 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss ladder
 
@@ -78,7 +78,7 @@ cwire_pp0 pp0 pn0 5f  $ estimated wire, stands in for a latch input
 cwire_pp16 pp16 pn16 5f  $ estimated wire, stands in for a latch input
 
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
-.save v(diff) v(outp) v(outn) v(pp1) v(pn1) v(pp2) v(pn2) v(pp3) v(pn3) v(pp4) v(pn4) v(pp5) v(pn5) v(pp6) v(pn6) v(pp7) v(pn7)
+.save v(outp) v(outn) v(pp1) v(pn1) v(pp2) v(pn2) v(pp3) v(pn3) v(pp4) v(pn4) v(pp5) v(pn5) v(pp6) v(pn6) v(pp7) v(pn7)
 .save v(pp8) v(pn8) v(pp9) v(pn9) v(pp10) v(pn10) v(pp11) v(pn11) v(pp12) v(pn12) v(pp13) v(pn13) v(pp14) v(pn14)
 .save v(pp15) v(pn15) v(vddpre) i(vrefp) i(vddpre)
 
@@ -109,6 +109,7 @@ let lsb_min_mv = vecmin(lsb)
 let lsb_max_mv = vecmax(lsb)
 let ladder_ua = -1e6*i(vrefp)
 let vout_cm = (v(outp) + v(outn))/2
+let held_zero = v(outp) - v(outn)
 echo "lsb_min_mv = $&lsb_min_mv"
 echo "lsb_max_mv = $&lsb_max_mv"
 echo "ladder_ua = $&ladder_ua"
@@ -120,30 +121,36 @@ let preamp_uw = preamp_ua*v(vddpre)
 echo "preamp_ua = $&preamp_ua"
 echo "preamp_uw = $&preamp_uw"
 
-* find each channel's trip point against the held differential
-dc vdiff -0.5 0.5 5m
-let input = v(outp) - v(outn)
-let drive = v(diff)
-let last = length(input) - 1
+* ramp the drive up and back down across the full range
+* The two ramps lag the preamps by the same amount in opposite directions, so the mean of the
+* two crossings is the DC trip point.
+tran 10n 2u 0 10n
+let held = v(outp) - v(outn)
+let last = length(held) - 1
+let middle = floor(last/2)
 let trip = 0*vector(16)
-let trip_drive = 0*vector(16)
+let lag = 0*vector(16)
 let preamp_error = 0*vector(16)
 let found = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let out = v(pp$k) - v(pn$k)
   let above = out gt 0
   let flips = mean(abs(above[1,last] - above[0,last-1]))*last
-  if (above[0] = 0) & (above[last] = 1) & (flips < 1.5)
-    let upper = floor((1 - mean(above))*(last + 1) + 0.5)
-    let share = out[upper-1]/(out[upper-1] - out[upper])
-    let trip[$k] = input[upper-1] + share*(input[upper] - input[upper-1])
-    let trip_drive[$k] = drive[upper-1] + share*(drive[upper] - drive[upper-1])
+  if (above[0] = 0) & (above[middle] = 1) & (above[last] = 0) & (flips > 1.5) & (flips < 2.5)
+    let rise = floor((1 - mean(above[0,middle]))*(middle + 1) + 0.5)
+    let fall = middle + floor(mean(above[middle,last])*(last - middle + 1) + 0.5)
+    let share = out[rise-1]/(out[rise-1] - out[rise])
+    let held_up = held[rise-1] + share*(held[rise] - held[rise-1])
+    let share = out[fall-1]/(out[fall-1] - out[fall])
+    let held_down = held[fall-1] + share*(held[fall] - held[fall-1])
+    let trip[$k] = (held_up + held_down)/2
+    let lag[$k] = (held_up - held_down)/2
     let mirror = 16 - $k
     set mirror = "$&mirror"
     let preamp_error[$k] = trip[$k] - (v(t$k)[0] - v(t$mirror)[0])
     let found = found + 1
   else
-    echo "channel $k has no single trip point in the sweep"
+    echo "channel $k has no single trip point on each ramp"
   end
 end
 
@@ -155,19 +162,32 @@ if found = 15
   echo "threshold_error_mv = $&threshold_error_mv"
   echo "preamp_error_mv = $&preamp_error_mv"
   let trip_mv = 1000*trip[1,15]
+  let lag_mv = 1000*lag[1,15]
   echo trip points in mV: $&trip_mv
+  echo ramp lag in mV: $&lag_mv
 
 * measure gain and output time constant at thresholds 1, 8 and 15
+* Cc opens at DC, so the drive that holds each trip point is found again from operating points:
+* a first guess at the follower's DC gain, then one secant step.
   let gain_at = 0*vector(16)
   let tau_at = 0*vector(16)
   foreach k 1 8 15
-    setplot dc1
-    let at = trip_drive[$k]
-    alter vdiff dc = $&at
+    setplot tran1
+    let target = trip[$k]
+    let drive = (target - op1.held_zero)/0.9
+    alter vdiff dc = $&drive
+    op
+    let first = v(outp) - v(outn)
+    let slope = 0.9
+    if abs(tran1.drive) > 0.05
+      let slope = (first - op1.held_zero)/tran1.drive
+    end
+    let drive = tran1.drive + (tran1.target - first)/slope
+    alter vdiff dc = $&drive
     ac dec 20 1meg 20g
     let gain = mag((v(pp$k) - v(pn$k))/(v(outp) - v(outn)))
     let top = length(gain) - 1
-    let dc1.gain_at[$k] = gain[0]
+    let tran1.gain_at[$k] = gain[0]
     let inside = gain gt gain[0]/sqrt(2)
     let flips = mean(abs(inside[1,top] - inside[0,top-1]))*top
     if (inside[top] = 0) & (flips < 1.5)
@@ -176,19 +196,19 @@ if found = 15
       let f1 = log10(real(frequency[edge]))
       let g0 = gain[edge-1] - gain[0]/sqrt(2)
       let g1 = gain[edge] - gain[0]/sqrt(2)
-      let dc1.tau_at[$k] = 1e9/(2*pi*10^(f0 - g0*(f1 - f0)/(g1 - g0)))
+      let tran1.tau_at[$k] = 1e9/(2*pi*10^(f0 - g0*(f1 - f0)/(g1 - g0)))
     else
       echo "channel $k has no single -3 dB point"
     end
   end
-  setplot dc1
-  let preamp_gain_1 = gain_at[1]
-  let preamp_gain_8 = gain_at[8]
-  let preamp_gain_15 = gain_at[15]
+  setplot tran1
   let measured = vector(3)
   let measured[0] = gain_at[1]
   let measured[1] = gain_at[8]
   let measured[2] = gain_at[15]
+  let preamp_gain_1 = gain_at[1]
+  let preamp_gain_8 = gain_at[8]
+  let preamp_gain_15 = gain_at[15]
   let preamp_gain_min = vecmin(measured)
   let preamp_gain_max = vecmax(measured)
   echo "preamp_gain_1 = $&preamp_gain_1"
