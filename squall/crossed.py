@@ -37,9 +37,19 @@ def run_corner(corner, jobs):
     print(f"running {', '.join(BENCHES)} at {corner}", flush=True)
     result = subprocess.run(command(corner, jobs), capture_output=True, text=True)
     (RUNS / f"{corner}.log").write_text(result.stdout + result.stderr)
+    # signoff sim exits with 1 when a row is missed, so every bench must also have printed its figures
+    printed = [line.split(":")[0] for line in result.stdout.splitlines() if ": " in line and "=" in line]
+    missing = [bench for bench in BENCHES if f"{bench} {corner}" not in printed]
+    if result.returncode not in (0, 1) or missing:
+        raise CrossedError(f"{corner}: signoff sim exited with {result.returncode}, with no figures from "
+                           f"{', '.join(missing) or 'no bench missing'}; see {RUNS / corner}.log")
+    return read_corner(corner)
+
+
+def read_corner(corner):
     table = RUNS / corner / "spec" / "table.md"
-    if result.returncode != 0 or not table.is_file():
-        raise CrossedError(f"{corner}: signoff sim exited with {result.returncode}; see {RUNS / corner}.log")
+    if not table.is_file():
+        raise CrossedError(f"{corner}: no table at {table}")
     rows = read_table(table.read_text())
     print(f"{corner}: {sum('missed' in row['status'] for row in rows.values())} of {len(rows)} rows missed", flush=True)
     return rows
@@ -88,16 +98,21 @@ def render(results, invocation):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    cores = int(argv[0]) if argv else os.cpu_count() or 2
+    numbers = [word for word in argv if word.isdigit()]
+    cores = int(numbers[0]) if numbers else os.cpu_count() or 2
     jobs = min(len(BENCHES), max(1, cores // 2))
     RUNS.mkdir(parents=True, exist_ok=True)
+    names = [name for name, _ in CORNERS]
     try:
-        with ThreadPoolExecutor(max_workers=max(1, cores // jobs)) as pool:
-            tables = list(pool.map(lambda corner: run_corner(corner, jobs), [name for name, _ in CORNERS]))
+        if "--table" in argv:
+            tables = [read_corner(name) for name in names]
+        else:
+            with ThreadPoolExecutor(max_workers=max(1, cores // jobs)) as pool:
+                tables = list(pool.map(lambda corner: run_corner(corner, jobs), names))
     except CrossedError as error:
         print(f"crossed: {error}", file=sys.stderr)
         return 1
-    results = dict(zip([name for name, _ in CORNERS], tables))
+    results = dict(zip(names, tables))
     OUTPUT.write_text(render(results, "make crossed"))
     print(f"wrote {OUTPUT}")
     missed = sum("missed" in row["status"] for rows in results.values() for row in rows.values())
