@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of squall-sampler was reviewed before design work began, by reviewers who had no part in it and had only the specification and the plan. Each finding below was shown on a concrete case. A second reading of the plan added cases 11 to 13. The revisions made during the first transistor-level cut (ladder moved to 0.70 to 1.10 V, 300 fF hold capacitors, neutralization capacitors, the coupling and bias of the extra device, the inverted encoder clock, larger preamp pairs) were reviewed in the same way, which added cases 14 and 15. A review of the first whole converter, and its runs at the crossed corners of the supply, temperature and passive ranges, added cases 16 to 27. The table gives each failing case, its severity, the fix that went into the design and the run or test that covers it. "Open" means that the covering run is not built yet, and the item stands in ``signoff/pending``.
+The plan of squall-sampler was reviewed before design work began, by reviewers who had no part in it and had only the specification and the plan. Each finding below was shown on a concrete case. A second reading of the plan added cases 11 to 13. The revisions made during the first transistor-level cut (ladder moved to 0.70 to 1.10 V, 300 fF hold capacitors, neutralization capacitors, the coupling and bias of the extra device, the inverted encoder clock, larger preamp pairs) were reviewed in the same way, which added cases 14 and 15. A review of the first whole converter, and its runs at the crossed corners of the supply, temperature and passive ranges, added cases 16 to 26. The table gives each failing case, its severity, the fix that went into the design and the run or test that covers it. "Open" means that the covering run is not built yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,11 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - blocker
      - The converter restores trtol 7, which ngspice lowers to 1 for XSPICE devices, and uses KLU. statics runs its trip-point search as cycles of one paused transient. The start-up bench uses a DC full-scale input, a short steady-state reference and an 800 ns run. Each bench's time-out is at least ten times its CPU time on this kind of machine.
      - ``.ci/run``, with the CPU time of each bench and of the whole run in the README. Run.
+   * - 17
+     - The specification names preamplifiers of gain 2, and the degenerated preamps give 1.42 to 1.57 at the sign-off corners (1.40 at ss_rc_low). A lower gain leaves more of the latch offset at the input.
+     - major
+     - Open. The ladder bench prints the gain at thresholds 1, 8 and 15, and project rows hold it between 1.8 and 2.2 at every corner. Loads and tails that give gain 2 while keeping the memory at the latch edge, the threshold error and the offset rows are not finished.
+     - ``ladder`` at every corner (rows preamp_gain_low and preamp_gain_high). preamp_gain_low stands in ``signoff/pending``.
    * - 18
      - statics and the ladder bench drove the preamps at a follower common mode copied by hand for each corner name (0.89, 1.08 and 0.72 V), so a new corner or a changed follower left them stale. At fs the follower sits near 0.76 V, and the ladder bench, assuming 0.89 V, passed a threshold row that fails.
      - major
@@ -117,6 +122,11 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - major
      - ``cells/tha_load.sp`` loads each preamp with its latch, clocked by lat as in the converter. SFDR fell by 0.2 to 0.3 dB and the pedestal at slow rose from 7.9 to 9.5 mV.
      - ``tha``, ``follower``, ``startup`` and ``clkgen`` benches. Run.
+   * - 23
+     - At fs (1.8 V, 27 C) the follower sits at 0.76 V, and at threshold 1 the tail of the pair on the low tap runs into triode, so thresholds 1 and 15 trip 18.5 mV from their places against a row of 12.5 mV.
+     - major
+     - Open. fs is a project corner of ``signoff/squall.toml`` with its own threshold row, so every bench runs there in CI. The mend (tails with less Vdsat, or the input common mode and the ladder raised together) is not finished.
+     - ``ladder`` at fs (row threshold_error_fs), which stands in ``signoff/pending``; ``make crossed``.
    * - 24
      - The start-up run was judged only against a reference run of the same netlist, which shares any wiring fault. With the replica followers removed the wells end at the supply (1.71 V at slow), outp moves by about 80 mV, and settle_ns still passed.
      - major
