@@ -64,7 +64,7 @@ One converter run at typical takes 3 minutes 42 seconds of CPU on an idle machin
 
 The cells are hand-written SPICE in `cells/`, one block a file, with `cells/flash.sp` as the top level. The encoder is SystemVerilog in `rtl/` and runs inside ngspice through d_cosim and Verilator. The benches are plain ngspice decks in `benches/`, and the measurement code is the Python package `squall/`.
 
-You need the machine's ngspice 45, Verilator, SKY130A under `$PDK_ROOT` and the sign-off tool `signoff`. The project needs `signoff`: it runs every bench at the typical, slow and fast corners, with mismatch where matching matters, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the machine's ngspice 45, Verilator, SKY130A under `$PDK_ROOT` and the sign-off tool `signoff`. The project needs `signoff`: it runs every bench at the typical, slow and fast corners and at the project's fs corner, with mismatch where matching matters, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine two commands do the set-up and the work. This one builds the encoder, runs the converter at typical, prints its SNDR and writes a spectrum to `build/converter_spectrum.png`:
 
@@ -80,8 +80,12 @@ make test
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does all of it on a clean clone.
 
+Two longer runs are make targets outside CI, and each writes its table under `doc/`. `make crossed` runs the follower, tha, ladder and clkgen benches at the crossings of process, supply, temperature and passive corners that the sign-off corners leave out (`benches/crossed.toml`), and `make sweep-trk` sweeps the trk fall time and the dummy switch width at slow. Set `JOBS` to the number of cores that they may use.
+
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each finding with its fix and the run that covers it.
 - `doc/porting.rst`: each change from the published design and its reason.
 - `doc/failures.rst`: the design failures met, with cause and fix.
+- `doc/crossed_corners.rst`: the rows at the crossed corners, written by `make crossed`.
+- `doc/sweep_trk.rst`: pedestal and SFDR against the trk fall time and the dummy width, written by `make sweep-trk`.
