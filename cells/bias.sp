@@ -2,7 +2,7 @@
 .subckt bias ibias vbp vdd vss
 
 * take the reference current
-Xrefn ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ Vov near 0.2 V at 20 uA, long for tail matching
+Xrefn ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ Vov near 0.2 V at 20 uA, the length of the preamp bias mirrors that it feeds
 
 * mirror it into the pmos diode
 Xmirn vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 20 uA, copy of the reference diode

@@ -21,7 +21,7 @@ xtrk_nand_pa trk_nand clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=
 xtrk_nand_pb trk_nand clk_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ track start is not critical
 xtrk_nand_na trk_nand clk trk_nand_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ series pair, track start only
 xtrk_nand_nb trk_nand_mid clk_delayed vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ series pair, track start only
-xtrk_drv_n trk trk_nand vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ fast trk fall into about 100 fF
+xtrk_drv_n trk trk_nand vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ fast trk fall into two 40 um switch gates and their wire, 100 fF in track
 xtrk_drv_p trk trk_nand vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ track start within 100 ps
 
 * dummy gate

@@ -29,7 +29,7 @@ Xbp2 vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd
 Xbd vt vt vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1.1 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ quarter of a tail, same density
 
 * loads
-Xloadp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=48.5 $ about 11.8 kohm, output tau near 0.3 ns, same 0.7 V drop as before, gain 1.42 at fast
+Xloadp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=48.5 $ 11.45 kohm with its heads, output tau near 0.3 ns, gain 1.42 at fast
 Xloadn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=48.5 $ as Xloadp
 
 * estimated wire

@@ -30,7 +30,7 @@ squall-sampler ports the converter of "A sub-sampling 4-bit 1.056-GS/s flash ADC
      - Averaging is not needed at 4 bits with the device areas used. Offset is met by area alone, which keeps every threshold's error local and easy to verify.
    * - Preamplifier gain of about 2
      - Source-degenerated pairs with split tails, gain 1.4 to 1.6 over the corners
-     - The follower's output common mode moves from 0.72 V (fast) to 1.08 V (slow) against a fixed ladder, so each pair is steered at its threshold away from typical. Undegenerated pairs whose tails left saturation at the low taps moved the outer thresholds by up to 2.3 LSB. Degeneration holds them within 5 mV, at the cost of gain, and the comparator offset stays under 6 mV sigma.
+     - The follower's output common mode moves from 0.72 V (fast) to 1.08 V (slow) against a fixed ladder, so each pair is steered at its threshold away from typical. Undegenerated pairs whose tails left saturation at the low taps moved the outer thresholds by up to 2.3 LSB. Degeneration holds them within 5 mV at the sign-off corners, at the cost of gain, and the comparator offset is 5.9 to 6.1 mV sigma. At fs the low-tap tails still leave saturation (18.5 mV of threshold error), and gain 2 is not reached yet.
    * - Latch with dynamic offset cancellation (section 3.3)
      - StrongARM comparator and NAND SR latch, no cancellation
      - The offset budget of 8 mV sigma is met by the preamp gain and device area.
