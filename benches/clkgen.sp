@@ -5,7 +5,7 @@ clkgen edges, delays and power into the track-and-hold, latch and encoder loads
 .include ../cells/bias.sp
 .include ../cells/tha_load.sp
 
-.param vcm_in=0.4
+.param vcm_in=0.43 vref_bottom=0.73 vref_top=1.13
 
 * power the generator on its own
 vsupply vdd_clock 0 {vdd}
@@ -30,9 +30,9 @@ xtha inp inn outp outn trk trk_b vbp vdd vss tha
 xbias ibias vbp vdd vss bias
 
 * load lat with the comparator array
-vrefp vrefp_source 0 1.10
+vrefp vrefp_source 0 {vref_top}
 rrefp vrefp_source vrefp 10
-vrefn vrefn_source 0 0.70
+vrefn vrefn_source 0 {vref_bottom}
 rrefn vrefn_source vrefn 10
 xload outp outn vrefn vrefp ibias lat vdd vss tha_load
 

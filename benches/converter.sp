@@ -1,8 +1,8 @@
 squall-sampler converter, 809.375 MHz full-scale tone
 .include ../cells/flash.sp
 
-.param period=5n fin=809.375e6 vcm_in=0.40 peak=0.2
-.param vref_bottom=0.70 vref_top=1.10
+.param period=5n fin=809.375e6 vcm_in=0.43 peak=0.2
+.param vref_bottom=0.73 vref_top=1.13
 * record: 64 samples from the CLK fall at 12.5 ns, read until 342.5 ns
 
 * supply and references

@@ -3,7 +3,7 @@ Self-biased follower gain and headroom
 .include ../cells/bias.sp
 .include ../cells/tha_load.sp
 
-.param vcm_in=0.4
+.param vcm_in=0.43 vref_bottom=0.73 vref_top=1.13
 
 * power the tha and the bias separately
 vsup vdd 0 {vdd}
@@ -13,9 +13,9 @@ vgnd vss 0 0
 iref vdd_bias ibias 20u
 
 * set the ladder ends
-vrefp vrefp_source 0 1.10
+vrefp vrefp_source 0 {vref_top}
 rrefp vrefp_source vrefp 10
-vrefn vrefn_source 0 0.70
+vrefn vrefn_source 0 {vref_bottom}
 rrefn vrefn_source vrefn 10
 
 * drive the inputs through 50 ohm

@@ -6,7 +6,7 @@ Ladder and preamplifier thresholds behind the track-and-hold
 .include ../cells/preamp.sp
 .include ../cells/latch.sp
 
-.param vcm_in=0.40 vref_bottom=0.70 vref_top=1.10
+.param vcm_in=0.43 vref_bottom=0.73 vref_top=1.13
 
 * supplies and bias, the preamps on their own supply for their current
 vdd vdd 0 {vdd}

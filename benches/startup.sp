@@ -4,7 +4,7 @@ Track-and-hold start-up from a supply ramp
 .include ../cells/clkgen.sp
 .include ../cells/tha_load.sp
 
-.param vcm_in=0.4 full_scale=0.2
+.param vcm_in=0.43 vref_bottom=0.73 vref_top=1.13 full_scale=0.2
 
 * ramp the supply over 100 ns
 vsup vdd 0 pwl(0 0 100n {vdd})
@@ -12,9 +12,9 @@ vgnd vss 0 0
 iref vdd ibias 20u
 
 * set the ladder ends
-vrefp vrefp_source 0 1.10
+vrefp vrefp_source 0 {vref_top}
 rrefp vrefp_source vrefp 10
-vrefn vrefn_source 0 0.70
+vrefn vrefn_source 0 {vref_bottom}
 rrefn vrefn_source vrefn 10
 
 * clock through 50 ohm, falling edges from 2.5 ns

@@ -4,7 +4,7 @@ Track-and-hold held output at 809.375 MHz
 .include ../cells/clkgen.sp
 .include ../cells/tha_load.sp
 
-.param vcm_in=0.4 full_scale=0.2
+.param vcm_in=0.43 vref_bottom=0.73 vref_top=1.13 full_scale=0.2
 
 * power the blocks
 vsup vdd 0 {vdd}
@@ -13,9 +13,9 @@ vgnd vss 0 0
 iref vdd ibias 20u
 
 * set the ladder ends
-vrefp vrefp_source 0 1.10
+vrefp vrefp_source 0 {vref_top}
 rrefp vrefp_source vrefp 10
-vrefn vrefn_source 0 0.70
+vrefn vrefn_source 0 {vref_bottom}
 rrefn vrefn_source vrefn 10
 
 * clock through 50 ohm, falling from 2.5 ns
