@@ -101,6 +101,26 @@ def match_latency(ideal, output, lags=LAGS):
     return best
 
 
+def code_error_mv(held, output, lag):
+    """Largest distance of a held sample from a threshold that its code places it on the wrong side of.
+
+    output[j] is the code read in cycle j, and held[i] is read out lag cycles later.
+    """
+    held = np.asarray(held, dtype=float)
+    output = np.asarray(output)
+    count = min(held.size, output.size - lag)
+    ideal = quantize(held[:count])
+    worst = 0.0
+    for sample, right, read in zip(held[:count], ideal, output[lag:lag + count]):
+        if read < 0:
+            raise MeasurementError(f"a code with a bit at no logic level follows the held sample {1e3 * sample:.1f} mV")
+        # thresholds k = low + 1 .. high lie between the two codes; THRESHOLDS_V[k - 1] is threshold k
+        low, high = sorted((int(right), int(read)))
+        for threshold in THRESHOLDS_V[low:high]:
+            worst = max(worst, abs(sample - threshold))
+    return 1e3 * worst
+
+
 def codes_from_bits(levels, vdd):
     """Binary codes from the analog levels of the output bits, which must be full swing."""
     codes = np.zeros(len(levels[0]), dtype=int)
@@ -174,10 +194,12 @@ def converter(folder, figures):
         margins.append(trk[0] - (late.max() if late.size else lat[0]))
 
     # compare the codes with an ideal quantization of the held samples
-    latency = match_latency(quantize(at_latch), cycle_codes(time, waves, figures))
+    codes_read = cycle_codes(time, waves, figures)
+    latency = match_latency(quantize(at_latch), codes_read)
     return {
         "sndr_db": sndr,
         "latency_cycles": latency,
+        "code_error_mv": code_error_mv(at_latch, codes_read, latency),
         "settling_error_mv": 1e3 * max(errors),
         "decision_margin_ns": 1e9 * min(margins),
     }

@@ -301,6 +301,33 @@ def test_match_latency_refuses_codes_that_follow_no_lag(output):
         post.match_latency(ideal, output)
 
 
+def test_code_error_is_zero_when_every_code_is_right():
+    held = [-0.4, -0.12, 0.0, 0.26, 0.4]
+    output = np.concatenate([[9, 9], post.quantize(held)])
+    assert post.code_error_mv(held, output, 2) == 0.0
+
+
+@pytest.mark.parametrize("read, error_mv", [(14, 40.0), (15, 90.0), (12, 10.0), (11, 60.0)])
+def test_code_error_takes_the_farthest_threshold_crossed(read, error_mv):
+    # 0.26 V lies between thresholds 13 (0.25 V) and 14 (0.30 V), so its code is 13
+    held = [0.0, 0.26, 0.0]
+    output = [8, read, 8]
+    assert post.code_error_mv(held, output, 0) == pytest.approx(error_mv)
+
+
+@pytest.mark.parametrize("cycles", [[(-0.12, 6), (0.26, 15)], [(0.26, 15), (-0.12, 6)]])
+def test_code_error_picks_the_worst_cycle_in_either_order(cycles):
+    # -0.12 V read as 6 crosses threshold 6 (20 mV away); 0.26 V read as 15 crosses 14 and 15 (90 mV)
+    held = [sample for sample, _ in cycles]
+    output = [7] + [read for _, read in cycles]
+    assert post.code_error_mv(held, output, 1) == pytest.approx(90.0)
+
+
+def test_code_error_refuses_a_code_at_no_logic_level():
+    with pytest.raises(MeasurementError):
+        post.code_error_mv([0.0, 0.1], [8, -1], 0)
+
+
 def held_pattern(time, period=5e-9):
     """Held follower outputs that repeat every 64 cycles, as with the 809 MHz tone."""
     level = tone(0.2, BIN)[np.floor(time / period).astype(int) % N]
@@ -447,6 +474,7 @@ def test_converter_post_reads_codes_two_cycles_late(tmp_path):
     assert results["latency_cycles"] == 2
     assert results["settling_error_mv"] == pytest.approx(0.0, abs=1e-6)
     assert results["decision_margin_ns"] == pytest.approx(1.2, abs=0.02)
+    assert results["code_error_mv"] == 0.0
 
 
 @pytest.mark.parametrize("latency", [1, 2, 3])
