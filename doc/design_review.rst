@@ -20,7 +20,7 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
    * - 2
      - A regular-threshold PMOS follower needs about 1.1 V of Vsg at the slow corner and clips its current source at the top of the swing. The regular NMOS preamp pair leaves its tail 0.1 V.
      - blocker
-     - Followers use pfet_01v8_lvt and preamp pairs nfet_01v8_lvt. VCM_IN is 0.40 V. The ladder was first planned at 0.90 to 1.30 V and runs from 0.70 to 1.10 V as built, centred on the follower's output at typical.
+     - Followers use pfet_01v8_lvt and preamp pairs nfet_01v8_lvt. VCM_IN was planned at 0.40 V and is 0.43 V as built (case 23). The ladder was first planned at 0.90 to 1.30 V and runs from 0.73 to 1.13 V as built, centred near the follower's output at typical.
      - ``tha`` bench (mcs_margin_min_mv beside sfdr_db) at every corner; ``converter`` at slow. Run.
    * - 3
      - With the latch clocked 1.2 ns after the sample, about 1.2 LSB of settling error is left.
@@ -95,12 +95,12 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
    * - 17
      - The specification names preamplifiers of gain 2, and the degenerated preamps give 1.42 to 1.57 at the sign-off corners (1.40 at ss_rc_low). A lower gain leaves more of the latch offset at the input.
      - major
-     - Open. The ladder bench prints the gain at thresholds 1, 8 and 15, and project rows hold it between 1.8 and 2.2 at every corner. Loads and tails that give gain 2 while keeping the memory at the latch edge, the threshold error and the offset rows are not finished.
-     - ``ladder`` at every corner (rows preamp_gain_low and preamp_gain_high). preamp_gain_low stands in ``signoff/pending``.
+     - Open, after three attempts noted in the design failures: larger loads with PMOS bleeders, narrower inputs, and more tail current. Larger loads reach 1.85 to 2.17, but the preamps then remember the tracking swing at the latch edge (code error 13.2 mV at typical, SNDR 23.6 dB against 25.0 dB). Narrower inputs or more current move the fs thresholds past their row and leave 1.75 to 1.80 at fast. The gain stays 1.42 to 1.68. The converter now prints the code error, the largest distance of a held sample from a threshold that its code puts it on the wrong side of, with a project row of 1/4 LSB.
+     - ``ladder`` at every corner (rows preamp_gain_low and preamp_gain_high), ``converter`` at every corner (row code_error). preamp_gain_low stands in ``signoff/pending`` with its best figure, 1.42 at fast.
    * - 18
      - statics and the ladder bench drove the preamps at a follower common mode copied by hand for each corner name (0.89, 1.08 and 0.72 V), so a new corner or a changed follower left them stale. At fs the follower sits near 0.76 V, and the ladder bench, assuming 0.89 V, passed a threshold row that fails.
      - major
-     - Both drive the preamps from the real track-and-hold in track, with its input at 0.40 V, in the same run: statics reads the level from an operating point before its search, and the ladder bench sweeps the track-and-hold itself.
+     - Both drive the preamps from the real track-and-hold in track, with its input at the input common mode, in the same run: statics reads the level from an operating point before its search, and the ladder bench sweeps the track-and-hold itself.
      - ``statics`` and ``ladder`` at every corner and at the crossed corners (``make crossed``). Run.
    * - 19
      - latency_cycles was printed as a constant, and a coherent record shifted by one sample gives the same SNDR, so a one-cycle latency error passed. The signal bin was the constant 3, so any other coherent tone gave a meaningless SNDR.
@@ -125,8 +125,8 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
    * - 23
      - At fs (1.8 V, 27 C) the follower sits at 0.76 V, and at threshold 1 the tail of the pair on the low tap runs into triode, so thresholds 1 and 15 trip 18.5 mV from their places against a row of 12.5 mV.
      - major
-     - Open. fs is a project corner of ``signoff/squall.toml`` with its own threshold row, so every bench runs there in CI. The mend (tails with less Vdsat, or the input common mode and the ladder raised together) is not finished.
-     - ``ladder`` at fs (row threshold_error_fs), which stands in ``signoff/pending``; ``make crossed``.
+     - The input common mode and the ladder are raised together by 30 mV, to 0.43 V and 0.73 to 1.13 V, which lifts the pairs' sources at fs. Thresholds at fs now move by 9.9 mV. A 60 mV shift gives 4.4 mV but costs 2.4 dB of track-and-hold SFDR at slow, and doubled tails give only 15.1 mV. fs stays a project corner with its own threshold row.
+     - ``ladder`` at fs (row threshold_error_fs) and at every corner; ``tha`` at slow (42.1 dB); ``make crossed``. Run.
    * - 24
      - The start-up run was judged only against a reference run of the same netlist, which shares any wiring fault. With the replica followers removed the wells end at the supply (1.71 V at slow), outp moves by about 80 mV, and settle_ns still passed.
      - major

@@ -29,8 +29,8 @@ squall-sampler ports the converter of "A sub-sampling 4-bit 1.056-GS/s flash ADC
      - 17 preamplifiers, two of them dummies, no interpolation or averaging
      - Averaging is not needed at 4 bits with the device areas used. Offset is met by area alone, which keeps every threshold's error local and easy to verify.
    * - Preamplifier gain of about 2
-     - Source-degenerated pairs with split tails, gain 1.4 to 1.6 over the corners
-     - The follower's output common mode moves from 0.72 V (fast) to 1.08 V (slow) against a fixed ladder, so each pair is steered at its threshold away from typical. Undegenerated pairs whose tails left saturation at the low taps moved the outer thresholds by up to 2.3 LSB. Degeneration holds them within 5 mV at the sign-off corners, at the cost of gain, and the comparator offset is 5.9 to 6.1 mV sigma. At fs the low-tap tails still leave saturation (18.5 mV of threshold error), and gain 2 is not reached yet.
+     - Source-degenerated pairs with split tails, gain 1.4 to 1.7 over the corners
+     - The follower's output common mode moves from 0.75 V (fast) to 1.11 V (slow) against a fixed ladder, so each pair is steered at its threshold away from typical. Undegenerated pairs whose tails left saturation at the low taps moved the outer thresholds by up to 2.3 LSB. Degeneration holds them within 10 mV at the sign-off corners and fs, at the cost of gain, and the comparator offset is 5.9 to 6.1 mV sigma. Gain 2 was reached with larger loads and bleeders, but the preamps then remembered the tracking swing at the latch edge, and narrower inputs or more current moved the fs thresholds (see the design failures).
    * - Latch with dynamic offset cancellation (section 3.3)
      - StrongARM comparator and NAND SR latch, no cancellation
      - The offset budget of 8 mV sigma is met by the preamp gain and device area.
@@ -41,8 +41,8 @@ squall-sampler ports the converter of "A sub-sampling 4-bit 1.056-GS/s flash ADC
      - A 70 fF capacitor from each hold node to the opposite follower output
      - The follower's bandwidth (about 650 MHz) is below the 809 MHz input, so its gate charge at the sampling edge is not the settled one and moves onto the floating hold node. The opposite output takes that charge back, and the held amplitude stays within 5 % of the input.
    * - Reference ladder
-     - 16 res_high_po segments from 0.70 V to 1.10 V, driven through 10 ohm
-     - The ladder is centred on the follower's output common mode at typical (0.89 V), which the lvt follower sets with a Vsg of 0.49 V.
+     - 16 res_high_po segments from 0.73 V to 1.13 V, driven through 10 ohm
+     - The ladder is centred near the follower's output common mode at typical (0.92 V), which the lvt follower sets with a Vsg of 0.49 V above the 0.43 V input common mode. The input common mode and the ladder sit 30 mV above their first values, so that the preamp tails at fs stay near saturation.
    * - Encoder from thermometer through Gray to binary
      - Kept, with 3-input majority bubble correction and two registers, in SystemVerilog
      - The encoder goes through the standard-cell flow and runs in ngspice through d_cosim.
