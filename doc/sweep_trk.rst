@@ -17,64 +17,64 @@ This file is written by ``make sweep-trk`` (``squall/sweep_trk.py``). Do not edi
      - SFDR (dB)
    * - 5
      - 16
-     - 84.0
-     - -3.3
-     - 19.07
-     - 5.85
-     - 42.5
+     - 83.2
+     - -2.5
+     - 18.73
+     - 6.58
+     - 41.3
    * - 5
      - 20
-     - 84.0
-     - 11.0
-     - 8.65
-     - 3.23
-     - 42.3
+     - 83.2
+     - 11.7
+     - 8.49
+     - 3.82
+     - 41.3
    * - 5
      - 24
-     - 84.0
-     - 25.2
-     - 1.50
-     - 0.62
-     - 42.3
+     - 83.2
+     - 25.8
+     - 1.45
+     - 1.12
+     - 41.1
    * - 10
      - 16
-     - 53.7
-     - 14.2
-     - 19.67
-     - 8.10
-     - 43.1
+     - 53.3
+     - 14.5
+     - 19.24
+     - 8.61
+     - 42.1
    * - 10 (nominal)
      - 20
-     - 53.7
-     - 28.6
-     - 9.33
-     - 5.36
-     - 43.2
+     - 53.3
+     - 28.8
+     - 8.92
+     - 5.80
+     - 42.1
    * - 10
      - 24
-     - 53.7
-     - 42.6
-     - 0.82
-     - 2.70
-     - 42.9
+     - 53.3
+     - 42.8
+     - 0.98
+     - 3.00
+     - 42.0
    * - 20
      - 16
-     - 44.1
-     - 11.7
-     - 20.18
-     - 8.88
-     - 42.9
+     - 43.9
+     - 11.8
+     - 19.61
+     - 9.23
+     - 41.8
    * - 20
      - 20
-     - 44.1
+     - 43.8
      - 26.1
-     - 9.86
-     - 6.13
-     - 42.8
+     - 9.45
+     - 6.44
+     - 41.9
    * - 20
      - 24
-     - 44.1
+     - 43.8
      - 40.1
-     - 0.23
-     - 3.43
-     - 42.9
+     - 0.51
+     - 3.56
+     - 41.8
