@@ -159,7 +159,7 @@ def test_follower_deck_holds_the_switches_on_and_loads_the_outputs_with_17_pream
     text = statics.follower_deck("h.spice", "n.spice")
     assert re.search(r"^xtha inp inn outp outn trk trk_b vbp vdd vss tha$", text, re.M)
     assert re.search(r"^vtrk trk_source 0 \{vdd\}$", text, re.M) and re.search(r"^vtrk_b trk_b_source 0 0$", text, re.M)
-    assert re.search(r"^rinp inp_source inp 50$", text, re.M) and re.search(r"^vinn inn_source 0 dc 0.4$", text, re.M)
+    assert re.search(r"^rinp inp_source inp 50$", text, re.M) and re.search(rf"^vinn inn_source 0 dc {statics.INPUT_COMMON_MODE}$", text, re.M)
     preamps = re.findall(r"^xpre(\d+) outp outn t(\d+) t(\d+) .* preamp$", text, re.M)
     assert [(int(k), int(a), int(b)) for k, a, b in preamps] == [(k, k, 16 - k) for k in range(17)]
 
