@@ -13,10 +13,10 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONVERTER_RUN := $(BUILD)/signoff/squall.sim.converter/spec/converter/typical
 
-.PHONY: all encoder test converter signoff crossed sweep-trk clean
+.PHONY: all encoder gds layout-picture test converter signoff schematic-figures crossed sweep-trk clean
 
 
-all: encoder
+all: encoder gds
 
 encoder: $(ENCODER_DIR)/encoder_cosim.so
 
@@ -34,6 +34,17 @@ $(ENCODER_DIR)/encoder_cosim.so: $(ENCODER_SOURCES)
 		< /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(ENCODER_DIR)/vlnggen.log; exit 1; }
 	@echo "Wrote $@"
+
+# Draw the track-and-hold core
+gds: $(BUILD)/gds/tha.gds
+
+$(BUILD)/gds/tha.gds: $(ROOT)/layout/tha.py $(BUILD)/python.stamp
+	mkdir -p $(dir $@)
+	$(PYTHON) $(ROOT)/layout/tha.py $@
+
+# Draw the picture of the layout for the documents
+layout-picture: $(BUILD)/gds/tha.gds
+	$(PYTHON) $(ROOT)/layout/plot.py $< $(ROOT)/doc/tha_layout.png
 
 # Install the Python packages once
 $(BUILD)/python.stamp: requirements.txt
@@ -56,6 +67,11 @@ signoff: encoder
 		signoff run $$config || exit 1; \
 	done
 
+# Run every bench on the schematics alone, to set beside the extracted figures
+schematic-figures: encoder
+	signoff sim signoff/squall.toml converter tha follower startup clkgen ladder statics --schematic \
+		--out $(BUILD)/signoff/squall-schematic -j $(JOBS)
+
 # Run each block's shortest bench at the crossed corners into doc/crossed_corners.rst
 crossed: $(BUILD)/python.stamp
 	$(PYTHON) -m squall.crossed $(JOBS)
@@ -65,4 +81,4 @@ sweep-trk: $(BUILD)/python.stamp
 	$(PYTHON) -m squall.sweep_trk $(JOBS)
 
 clean:
-	rm -rf $(BUILD)/encoder $(BUILD)/home
+	rm -rf $(BUILD)/encoder $(BUILD)/gds $(BUILD)/home

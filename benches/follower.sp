@@ -3,7 +3,8 @@ Self-biased follower gain and headroom
 .include ../cells/bias.sp
 .include ../cells/tha_load.sp
 
-.param vcm_in=0.43 vref_bottom=0.73 vref_top=1.13
+.param vcm_in=0.43 vref_bottom=0.73 vref_top=1.13 hold_cap=306f
+.csparam hold_cap={hold_cap}
 
 * power the tha and the bias separately
 vsup vdd 0 {vdd}
@@ -38,15 +39,36 @@ xdut inp inn outp outn trk trk_b vbp vdd_tha vss tha
 xbias ibias vbp vdd_bias vss bias
 xload outp outn vrefn vrefp ibias lat vdd vss tha_load
 
+* copy one finger of each probed device
+* An extracted tha has one device per finger under new names, so its devices cannot be probed.
+* Each copy sits at the terminal voltages of its finger through unity-gain sources, which carry
+* its current, so the copies do not load the DUT.
+eshadow_vdd shadow_vdd 0 vdd_tha 0 1
+eshadow_vss shadow_vss 0 vss 0 1
+eshadow_vbp shadow_vbp 0 vbp 0 1
+eshadow_trk shadow_trk 0 trk 0 1
+eshadow_inp shadow_inp 0 inp 0 1
+eshadow_outp shadow_outp 0 outp 0 1
+eshadow_outn shadow_outn 0 outn 0 1
+eshadow_holdp shadow_holdp 0 xdut.holdp 0 1
+eshadow_holdn shadow_holdn 0 xdut.holdn 0 1
+eshadow_wellp shadow_wellp 0 xdut.wellp 0 1
+eshadow_welln shadow_welln 0 xdut.welln 0 1
+xshadow_sfp shadow_vss shadow_holdp shadow_outp shadow_wellp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ one of the 8 follower fingers
+xshadow_sfn shadow_vss shadow_holdn shadow_outn shadow_welln sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xshadow_csp shadow_outp shadow_vbp shadow_vdd shadow_vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one of the 8 current source fingers
+xshadow_csn shadow_outn shadow_vbp shadow_vdd shadow_vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xshadow_swp shadow_holdp shadow_trk shadow_inp shadow_vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one of the 4 switch fingers
+
 .control
 * measure the operating point
 op
 let vout_cm = (v(outp) + v(outn))/2
 let msf_vsg = v(outp) - v(xdut.holdp)
-let sf_p = v(outp) - abs(@m.xdut.xsfp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sf_n = v(outn) - abs(@m.xdut.xsfn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let cs_p = v(vdd_tha) - v(outp) - abs(@m.xdut.xcsrcp.msky130_fd_pr__pfet_01v8[vdsat])
-let cs_n = v(vdd_tha) - v(outn) - abs(@m.xdut.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat])
+let sf_p = v(outp) - abs(@m.xshadow_sfp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sf_n = v(outn) - abs(@m.xshadow_sfn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cs_p = v(vdd_tha) - v(outp) - abs(@m.xshadow_csp.msky130_fd_pr__pfet_01v8[vdsat])
+let cs_n = v(vdd_tha) - v(outn) - abs(@m.xshadow_csn.msky130_fd_pr__pfet_01v8[vdsat])
 let msf_margin_mv = 1000*min(sf_p, sf_n)
 let mcs_margin_mv = 1000*min(cs_p, cs_n)
 let well_error_mv = 1000*max(abs(v(xdut.wellp) - v(outp)), abs(v(xdut.welln) - v(outn)))
@@ -86,7 +108,8 @@ let gain_high = mag(v(outp))/mag(v(inp))
 echo "gain_high = $&gain_high"
 
 * measure Ron x Cs at the top of the swing
-let ron_cs_ps = 1e12*@c.xdut.xcsp.c1[capacitance]/@m.xdut.xswp.msky130_fd_pr__nfet_01v8[gds]
+* The hold capacitor has another name in an extracted netlist, so its design value stands in.
+let ron_cs_ps = 1e12*hold_cap/(4*@m.xshadow_swp.msky130_fd_pr__nfet_01v8[gds])
 echo "ron_cs_ps = $&ron_cs_ps"
 
 * drive INN alone for the cross-coupling

@@ -74,6 +74,8 @@ xpre15 outp outn t15 t1 pp15 pn15 ibias vddpre vss preamp
 xlat15 pp15 pn15 clk q15 vdd vss latch
 xdummy0 outp outn t0 t16 pp0 pn0 ibias vddpre vss preamp
 xdummy16 outp outn t16 t0 pp16 pn16 ibias vddpre vss preamp
+cwire_outp outp vss 40f  $ estimated wire along the preamp array
+cwire_outn outn vss 40f  $ estimated wire along the preamp array
 cwire_pp0 pp0 pn0 5f  $ estimated wire, stands in for a latch input
 cwire_pp16 pp16 pn16 5f  $ estimated wire, stands in for a latch input
 

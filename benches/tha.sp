@@ -35,12 +35,27 @@ xdut inp inn outp outn trk trk_b vbp vdd_tha vss tha
 xbias ibias vbp vdd vss bias
 xload outp outn vrefn vrefp ibias lat vdd vss tha_load
 
+* copy one finger of each probed device
+* An extracted tha has one device per finger under new names, so its devices cannot be probed.
+* Each copy sits at the terminal voltages of its finger through unity-gain sources, which carry
+* its current, so the copies do not load the DUT.
+eshadow_vdd shadow_vdd 0 vdd_tha 0 1
+eshadow_vbp shadow_vbp 0 vbp 0 1
+eshadow_outp shadow_outp 0 outp 0 1
+eshadow_outn shadow_outn 0 outn 0 1
+eshadow_gatep shadow_gatep 0 xdut.gatep 0 1
+eshadow_gaten shadow_gaten 0 xdut.gaten 0 1
+xshadow_csp shadow_outp shadow_vbp shadow_vdd shadow_vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one of the 8 current source fingers
+xshadow_csn shadow_outn shadow_vbp shadow_vdd shadow_vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xshadow_extp shadow_outp shadow_gatep shadow_vdd shadow_vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ the extra device, a single finger
+xshadow_extn shadow_outn shadow_gaten shadow_vdd shadow_vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
 * Bound the truncation error rather than the step. Against a 10 ps step limit this moves
 * SFDR by 0.1 dB at slow and 0.4 dB at typical, in half the run time.
 .options klu trtol=1
 .save v(outp) v(outn) v(trk) v(vdd_tha) v(tonep)
-.save @m.xdut.xcsrcp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xextp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xextn.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xshadow_csp.msky130_fd_pr__pfet_01v8[vdsat] @m.xshadow_csn.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xshadow_extp.msky130_fd_pr__pfet_01v8[vdsat] @m.xshadow_extn.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
 * run two cycles, then record 64 samples
@@ -64,14 +79,14 @@ set wr_vecnames
 wrdata held.txt v(outp) v(outn)
 
 * find the least current source headroom
-let mcs_p = v(vdd_tha) - v(outp) - abs(@m.xdut.xcsrcp.msky130_fd_pr__pfet_01v8[vdsat])
-let mcs_n = v(vdd_tha) - v(outn) - abs(@m.xdut.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat])
+let mcs_p = v(vdd_tha) - v(outp) - abs(@m.xshadow_csp.msky130_fd_pr__pfet_01v8[vdsat])
+let mcs_n = v(vdd_tha) - v(outn) - abs(@m.xshadow_csn.msky130_fd_pr__pfet_01v8[vdsat])
 let mcs_margin_min_mv = 1000*min(vecmin(mcs_p), vecmin(mcs_n))
 echo "mcs_margin_min_mv = $&mcs_margin_min_mv"
 
 * find the least extra device headroom
-let ext_p = v(vdd_tha) - v(outp) - abs(@m.xdut.xextp.msky130_fd_pr__pfet_01v8[vdsat])
-let ext_n = v(vdd_tha) - v(outn) - abs(@m.xdut.xextn.msky130_fd_pr__pfet_01v8[vdsat])
+let ext_p = v(vdd_tha) - v(outp) - abs(@m.xshadow_extp.msky130_fd_pr__pfet_01v8[vdsat])
+let ext_n = v(vdd_tha) - v(outn) - abs(@m.xshadow_extn.msky130_fd_pr__pfet_01v8[vdsat])
 let ext_margin_min_mv = 1000*min(vecmin(ext_p), vecmin(ext_n))
 echo "ext_margin_min_mv = $&ext_margin_min_mv"
 

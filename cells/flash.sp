@@ -36,6 +36,8 @@ xpre13 outp outn r13 r3 pre13p pre13n ibias vdd vss preamp
 xpre14 outp outn r14 r2 pre14p pre14n ibias vdd vss preamp
 xpre15 outp outn r15 r1 pre15p pre15n ibias vdd vss preamp
 xpre16 outp outn vrefp vrefn pre16p pre16n ibias vdd vss preamp  $ dummy, end of the ladder
+cwire_outp outp vss 40f  $ estimated wire along the preamp array
+cwire_outn outn vss 40f  $ estimated wire along the preamp array
 cwire_pre0 pre0p pre0n 5f  $ estimated wire, stands in for a latch input
 cwire_pre16 pre16p pre16n 5f  $ estimated wire, stands in for a latch input
 

@@ -10,8 +10,8 @@ Xdmp holdp trk_b holdp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 pd=20
 Xdmn holdn trk_b holdn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16 $ same as the p side
 
 * hold the samples
-Xcsp holdp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 300 fF, twice the follower gate load it shares charge with
-Xcsn holdn vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ same as the p side
+Xcsp holdp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=4 $ 306 fF in four units, twice the follower gate load it shares charge with
+Xcsn holdn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=4 $ same as the p side
 
 * buffer the held levels
 Xsfp vss holdp outp wellp sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 as=11.6 ad=9.28 ps=82.9 pd=66.32 $ gm near 1.8 mS into the preamps, shortest lvt length for the least gate charge
@@ -27,11 +27,11 @@ Xextn outn gaten vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16
 
 * couple from the opposite half
 * MIM rather than the MOS capacitor of the published design, so the coupling ratio does not move with the swing.
-Xccp gatep outn sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 $ 320 fF against about 40 fF of gate, coupling ratio near 0.9
-Xccn gaten outp sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 $ same as the p side
+Xccp gatep outn sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 m=4 $ 326 fF in four units against about 40 fF of gate, coupling ratio near 0.9
+Xccn gaten outp sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 m=4 $ same as the p side
 
 * bias the extra device gates
-Xrbp gatep vbp vss sky130_fd_pr__res_high_po w=0.35 l=330 $ 300 kohm, about 110 ns with Cc, settles at power-up and passes 9.375 MHz
+Xrbp gatep vbp vss sky130_fd_pr__res_high_po w=0.35 l=330 $ 300 kohm in 12 stripes, about 110 ns with Cc, settles at power-up and passes 9.375 MHz
 Xrbn gaten vbp vss sky130_fd_pr__res_high_po w=0.35 l=330 $ same as the p side
 
 * neutralize the follower gate charge
@@ -45,11 +45,5 @@ Xrepp vss holdp wellp wellp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.
 Xrepn vss holdn welln welln sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ same as the p side
 Xcrepp wellp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 as=3.19 ad=3.19 ps=22.58 pd=22.58 $ 27.5 uA, the current density of the main follower
 Xcrepn welln vbp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 as=3.19 ad=3.19 ps=22.58 pd=22.58 $ same as the p side
-
-* add estimated parasitics
-cwell_p wellp vss 40f $ estimated n-well junction of the main follower
-cwell_n welln vss 40f $ estimated n-well junction of the main follower
-cwire_outp outp vss 40f $ estimated wire along the preamp array
-cwire_outn outn vss 40f $ estimated wire along the preamp array
 
 .ends tha

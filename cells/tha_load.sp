@@ -26,6 +26,8 @@ xpre13 outp outn tap13 tap3 pre13p pre13n vbn vdd vss preamp
 xpre14 outp outn tap14 tap2 pre14p pre14n vbn vdd vss preamp
 xpre15 outp outn tap15 tap1 pre15p pre15n vbn vdd vss preamp
 xpre16 outp outn vrefp vrefn pre16p pre16n vbn vdd vss preamp
+cwire_outp outp vss 40f $ estimated wire along the preamp array, as in the converter
+cwire_outn outn vss 40f $ estimated wire along the preamp array, as in the converter
 cwire_pre0 pre0p pre0n 5f $ estimated wire, as in the converter
 cwire_pre16 pre16p pre16n 5f $ estimated wire, as in the converter
 

@@ -80,7 +80,8 @@ def render(results, invocation):
     for rows in results.values():
         abouts += [about for about in rows if about not in abouts]
     lines = ["Crossed corners", "===============", "",
-             "These figures come from the schematic, at the crossings of process, supply, temperature and passive "
+             "These figures come from the track-and-hold extracted from its layout and the other blocks' "
+             "schematics, at the crossings of process, supply, temperature and passive "
              "corners that the sign-off corners (typical, slow and fast) leave out. Each block's shortest bench "
              f"({', '.join(BENCHES)}) runs once at each crossing, and every project and specification row that "
              "those benches print is judged by ``signoff sim``. A missed row is shown in bold.", "",

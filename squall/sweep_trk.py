@@ -71,8 +71,9 @@ def build_case(root, driver, dummy):
 def run_case(root, driver, dummy):
     folder = build_case(root, driver, dummy)
     print(f"running trk driver {driver} um, dummy {dummy} um", flush=True)
+    # The dummy width is changed in the schematic, so the drawn track-and-hold is left out
     result = subprocess.run(["signoff", "sim", "signoff/squall.toml", "tha", "clkgen", "--corner", CORNER,
-                             "--out", "build/out", "-j", "2"], cwd=folder, capture_output=True, text=True)
+                             "--out", "build/out", "-j", "2", "--schematic"], cwd=folder, capture_output=True, text=True)
     (folder / "sim.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SweepError(f"driver {driver}, dummy {dummy}: signoff sim exited with {result.returncode}; see {folder}/sim.log")

@@ -16,16 +16,16 @@ The track-and-hold carries the design. Its PMOS source follower restores its own
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). They are the figures of `.ci/run` on a clean clone of commit e968504, which ran `signoff run signoff/squall.toml` at the sign-off corners typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C, res and cap low), and at the project's own corner fs (fs, 1.8 V, 27 C). Figures with a sample count come from fixed-seed mismatch runs. The verdict was SIGNOFF OPEN: every row that failed is in `signoff/pending`.
+The track-and-hold below is the one drawn in `layout/tha.py` and extracted by Magic (capacitance only), and every other block is its schematic. The figures are those of `.ci/run` on a clean clone of commit COMMIT, which ran `signoff run signoff/squall.toml` at the sign-off corners typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C, res and cap low), and at the project's own corner fs (fs, 1.8 V, 27 C). Figures with a sample count come from fixed-seed mismatch runs. The verdict was SIGNOFF OPEN: every row that failed is in `signoff/pending`. signoff's table marks these rows "on the schematic", and its notes name every block but tha as simulated from its SPICE netlist.
 
 | Row | Limit | typical | slow | fast | fs | Bench |
 |---|---|---|---|---|---|---|
-| SNDR, 809.375 MHz full scale, 64 samples | at least 21 dB (23 dB stretch) | 25.03 dB | 23.56 dB | 25.22 dB | 26.12 dB | converter |
+| SNDR, 809.375 MHz full scale, 64 samples | at least 21 dB (23 dB stretch) | 24.03 dB | 23.57 dB | 24.58 dB | 25.87 dB | converter |
 | Total power, with ladder and clock drivers | at most 9 mW at typical | 5.94 mW | 5.17 mW | 6.70 mW | 5.88 mW | converter |
-| Track-and-hold SFDR at the held output | at least 40 dB (48 dB stretch) | 51.38 dB | 42.13 dB | 47.44 dB | 45.20 dB | tha |
-| Follower small-signal gain | at least 0.95 | 0.997 | 1.005 | 0.987 | 0.998 | follower |
-| Follower and well bias start-up | at most 2000 ns at slow | | 225 ns | | | startup |
-| Comparator offset sigma, channel 8, 20 samples | at most 8 mV | 5.87 mV | 5.92 mV | 6.11 mV | | statics |
+| Track-and-hold SFDR at the held output | at least 40 dB (48 dB stretch) | 52.17 dB | 42.35 dB | 48.10 dB | 45.55 dB | tha |
+| Follower small-signal gain | at least 0.95 | 0.996 | 1.005 | 0.986 | 0.997 | follower |
+| Follower and well bias start-up | at most 2000 ns at slow | | 235 ns | | | startup |
+| Comparator offset sigma, channel 8, 20 samples | at most 8 mV | 5.87 mV | 5.99 mV | 6.14 mV | | statics |
 | DNL and INL from the model | 0.65 and 0.5 LSB | not built | | | | statics |
 | Model SNDR against transistors | within 1.5 dB | not built | | | | model |
 
@@ -33,34 +33,59 @@ The design's own rows, from the reviews of its plan and of the first converter:
 
 | Row | Limit | typical | slow | fast | fs | Bench |
 |---|---|---|---|---|---|---|
-| Follower gain | 0.97 to 1.03 | 0.997 | 1.005 | 0.987 | 0.998 | follower |
-| Loop gain of the cross-coupling | below 0.1 | 0.087 | 0.077 | 0.095 | 0.096 | follower |
-| n-well to output difference at the operating point | at most 30 mV | 0.56 mV | 0.51 mV | 1.50 mV | 1.62 mV | follower |
-| Current source Vsd - Vdsat over a full-scale cycle | at least 50 mV | 507 mV | 254 mV | 741 mV | 632 mV | tha |
-| Extra device Vsd - Vdsat over a full-scale cycle | at least 50 mV | 365 mV | 118 mV | 599 mV | 488 mV | tha |
-| Held output movement after the latch edge, with kickback | at most 12.5 mV | 2.84 mV | 2.00 mV | 1.68 mV | 1.56 mV | converter |
-| Largest distance of a held sample from a threshold that its code crosses wrongly | at most 12.5 mV | 2.26 mV | 1.20 mV | 3.14 mV | 4.58 mV | converter |
+| Follower gain | 0.97 to 1.03 | 0.996 | 1.005 | 0.986 | 0.997 | follower |
+| Loop gain of the cross-coupling | below 0.1 | 0.086 | 0.077 | 0.094 | 0.095 | follower |
+| n-well to output difference at the operating point | at most 30 mV | 0.56 mV | 0.44 mV | 0.69 mV | 0.76 mV | follower |
+| Current source Vsd - Vdsat over a full-scale cycle | at least 50 mV | 511 mV | 256 mV | 749 mV | 637 mV | tha |
+| Extra device Vsd - Vdsat over a full-scale cycle | at least 50 mV | 373 mV | 123 mV | 611 mV | 499 mV | tha |
+| Held output movement after the latch edge, with kickback | at most 12.5 mV | 4.02 mV | 3.07 mV | 3.09 mV | 2.23 mV | converter |
+| Largest distance of a held sample from a threshold that its code crosses wrongly | at most 12.5 mV | 5.07 mV | 0 mV | 5.89 mV | 9.37 mV | converter |
 | Latency, codes against an ideal quantization of the held samples | exactly 2 cycles | 2 | 2 | 2 | 2 | converter |
-| Last comparator decision before trk rises | at least 0.2 ns | 0.76 ns | 0.99 ns | 0.62 ns | 0.59 ns | converter |
-| Largest comparator threshold error, no mismatch | at most 12.5 mV | 1.59 mV | 4.72 mV | 0.67 mV | 9.87 mV | ladder |
+| Last comparator decision before trk rises | at least 0.2 ns | 0.71 ns | 0.48 ns | 0.63 ns | 0.59 ns | converter |
+| Largest comparator threshold error, no mismatch | at most 12.5 mV | 1.59 mV | 4.75 mV | 0.67 mV | 10.03 mV | ladder |
 | Ladder LSB | 49 to 51 mV | 49.75 mV | 49.78 mV | 49.72 mV | 49.75 mV | ladder |
 | Preamplifier gain at thresholds 1, 8 and 15 | 1.8 to 2.2 | 1.56 to 1.57, not met | 1.56 to 1.57, not met | 1.42 to 1.45, not met | 1.52 to 1.68, not met | ladder |
-| Hold window, trk fall to trk rise | 3.2 to 4.2 ns | 3.61 ns | 4.07 ns | 3.42 ns | 3.47 ns | clkgen |
+| Hold window, trk fall to trk rise | 3.2 to 4.2 ns | 3.61 ns | 4.08 ns | 3.42 ns | 3.47 ns | clkgen |
 | enc_clk rise after CLK's fall | 0 to 500 ps | 103 ps | 140 ps | 87 ps | 93 ps | clkgen |
-| n-well to output difference at the end of start-up | at most 30 mV | | 1.89 mV | | | startup |
-| Output common mode less input common mode at the end of start-up | 300 to 700 mV | | 666 mV | | | startup |
+| n-well to output difference at the end of start-up | at most 30 mV | | 1.26 mV | | | startup |
+| Output common mode less input common mode at the end of start-up | 300 to 700 mV | | 667 mV | | | startup |
 
-One row is not met, and it stands in `signoff/pending`: the preamplifier gain is 1.42 to 1.68 instead of the 2 that the specification names. Larger loads with bleeders reach gain 2, but the preamps then still remember the tracking swing at the latch edge, and narrower inputs or more tail current move the thresholds at fs, as the design failures describe. The SNDR stretch row is met. The SFDR stretch row is not, with 42.1 dB at slow.
+One row is not met, and it stands in `signoff/pending`: the preamplifier gain is 1.42 to 1.68 instead of the 2 that the specification names. Larger loads with bleeders reach gain 2, but the preamps then still remember the tracking swing at the latch edge, and narrower inputs or more tail current move the thresholds at fs, as the design failures describe. The SNDR stretch row is met at every corner. The SFDR stretch row is met at typical and fast, and not at slow (42.4 dB) or fs (45.6 dB).
 
 ![Output spectrum at typical](doc/converter_spectrum.png)
 
-The spectrum above is the typical run's 64 output codes, plotted by `python3 -m squall.plot` (the same script that `make converter` runs). The follower's output common mode is 0.92 V at typical, 1.11 V at slow, 0.75 V at fast and 0.79 V at fs. The pedestal of one half is 8.9 to 16.7 mV and that of the differential output 4.1 to 5.8 mV. trk falls in 51 to 53 ps, and the dummy lags it by 6 to 29 ps.
+The spectrum above is the typical run's 64 output codes, plotted by `python3 -m squall.plot` (the same script that `make converter` runs). The follower's output common mode is 0.92 V at typical, 1.11 V at slow, 0.75 V at fast and 0.79 V at fs. The pedestal of one half is 8.5 to 16.1 mV and that of the differential output 4.1 to 5.5 mV. trk falls in 53 to 55 ps, and the dummy lags it by 8 to 33 ps.
 
-The crossed corners (`doc/crossed_corners.rst`) meet every binding row but the preamplifier gain (1.40 at ff, 1.71 V, 85 C, and 1.42 at ss, 1.71 V, -40 C with res and cap low). The largest threshold error there is 9.9 mV, at fs.
+The crossed corners (`doc/crossed_corners.rst`, rerun with the extracted track-and-hold) meet every binding row but the preamplifier gain (1.40 at ff, 1.71 V, 85 C, and 1.41 at ss, 1.71 V, -40 C with res and cap low). SFDR is at least 43.4 dB (ss, 1.71 V, 85 C), the loop gain at most 0.095 and the extra device headroom at least 122 mV. The largest threshold error there is 10.0 mV, at fs.
 
-The trk sweep (`doc/sweep_trk.rst`) keeps SFDR at slow between 41.1 and 42.1 dB over a 44 to 83 ps fall and a 16 to 24 um dummy. A 24 um dummy cuts the single-ended pedestal from 8.9 to 1.0 mV.
+The trk sweep (`doc/sweep_trk.rst`, on the schematic, because it resizes the dummy there) keeps SFDR at slow between 41.1 and 42.1 dB over a 44 to 83 ps fall and a 16 to 24 um dummy. A 24 um dummy cuts the single-ended pedestal from 8.9 to 1.0 mV.
 
 The start-up bench runs 800 ns after the supply ramp and requires the last 300 ns inside the band, so it can show a start-up of up to 500 ns. A slower start-up fails the bench although the limit is 2000 ns.
+
+### The drawn track-and-hold
+
+![Track-and-hold layout](doc/tha_layout.png)
+
+`layout/tha.py` draws the track-and-hold core with klayout.db into `build/gds/tha.gds` (`make gds`). The cell is 50.4 by 109.7 um, and its halves are mirrored about the vertical axis. From the bottom up, it holds:
+
+- the sampling switches, each with its half-size dummy beside it, in one substrate ring;
+- the hold capacitors, four 6 um cap_mim_m3_1 units a side on a vss plate;
+- each follower and its replica, each in an n-well of its own inside an n-tap ring, the pair inside a substrate ring;
+- the current sources, replica sources and extra devices in one vdd well;
+- the coupling capacitors (four 6.2 um units a side) and the 5.9 um neutralization unit, on a plate tied to the opposite output;
+- the two 300 kohm bias resistors as a matched pair beside the axis, each twelve res_high_po stripes 0.35 um wide.
+
+The outputs cross the axis on met2 to the plates of the other half. Every port and the hold, well and gate nets are labelled in the top cell. `make layout-picture` draws the picture above with `layout/plot.py`.
+
+`signoff/tha.toml` signs the cell off. The kit's KLayout deck and Magic find no DRC error, netgen matches it to `cells/tha.sp`, and the tha bench runs on the extracted netlist at typical, slow and fast. Its planted fault leaves the dummy gates unconnected, and LVS fails on it. `signoff/squall.toml` gives tha its layout, so every bench there runs the extracted track-and-hold. The planted faults of the follower change `cells/tha.sp` and `layout/tha.py` together, and `make gds` redraws the cell in the faulted copy.
+
+The schematic no longer carries estimated wire loads. The 40 fF estimate of the wire along the preamp array sits on each output one level up, in `cells/flash.sp`, `cells/tha_load.sp` and the ladder bench. The 40 fF estimates of the follower n-well junctions are replaced by what Magic extracts. Magic extracts WIRING fF of wiring capacitance in the cell (`tha.wiring_fF` of `signoff run signoff/tha.toml` in the same `.ci/run`). The largest parts are 25 fF on each hold node, 19 fF on each well, 18 fF from each extra device gate to the opposite output (beside the 326 fF coupling capacitor), 15 fF from each output to vss and 7 fF from each hold node to its input.
+
+The table below sets each row that the track-and-hold moves on the schematic beside the same row on the extracted cell, at commit COMMIT. The schematic figures come from `make schematic-figures`, which runs every bench with `signoff sim ... --schematic` and exits 1 while a row is missed (the preamplifier gain). The extracted ones come from `.ci/run`. Rows that the track-and-hold does not move (the ladder, thresholds, clocks and preamplifier gain) change by less than 0.2 mV, 0.01 ns or 0.002.
+
+| Row | typical | slow | fast | fs |
+|---|---|---|---|---|
+COMPARE
 
 ### Run times
 
@@ -92,9 +117,9 @@ The whole of `.ci/run` took 7 minutes 46 seconds of wall time and 51.7 minutes o
 
 ## Using it
 
-The cells are hand-written SPICE in `cells/`, one block a file, with `cells/flash.sp` as the top level. The encoder is SystemVerilog in `rtl/` and runs inside ngspice through d_cosim and Verilator. The benches are plain ngspice decks in `benches/`, and the measurement code is the Python package `squall/`.
+The cells are hand-written SPICE in `cells/`, one block a file, with `cells/flash.sp` as the top level. The track-and-hold is also drawn: `layout/tha.py` writes its GDS, and `make all` builds it beside the encoder. The encoder is SystemVerilog in `rtl/` and runs inside ngspice through d_cosim and Verilator. The benches are plain ngspice decks in `benches/`, and the measurement code is the Python package `squall/`.
 
-You need the machine's ngspice 45, Verilator, SKY130A under `$PDK_ROOT` and the sign-off tool `signoff`. The project needs `signoff`: it runs every bench at the typical, slow and fast corners and at the project's fs corner, with mismatch where matching matters, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the machine's ngspice 45, Verilator, Magic, netgen, KLayout with its Python module, SKY130A under `$PDK_ROOT` and the sign-off tool `signoff`. The project needs `signoff`: it runs every bench at the typical, slow and fast corners and at the project's fs corner, with mismatch where matching matters, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine two commands do the set-up and the work. This one builds the encoder, runs the converter at typical, prints its SNDR and writes a spectrum to `build/converter_spectrum.png`:
 
@@ -109,6 +134,12 @@ make test
 ```
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does all of it on a clean clone.
+
+`make schematic-figures` runs every bench on the schematics alone, into `build/signoff/squall-schematic`. After `make signoff`, the comparison table above is printed by
+
+```
+python3 -m squall.compare build/signoff/squall-schematic/spec/values.csv build/signoff/squall/spec/values.csv
+```
 
 Two longer runs are make targets outside CI, and each writes its table under `doc/`. `make crossed` runs the follower, tha, ladder and clkgen benches at the crossings of process, supply, temperature and passive corners that the sign-off corners leave out (`benches/crossed.toml`), and `make sweep-trk` sweeps the trk fall time and the dummy switch width at slow. Set `JOBS` to the number of cores that they may use.
 
