@@ -16,7 +16,7 @@ The track-and-hold carries the design. Its PMOS source follower restores its own
 
 ## Results
 
-The track-and-hold below is the one drawn in `layout/tha.py` and extracted by Magic (capacitance only), and every other block is its schematic. The figures are those of `.ci/run` on a clean clone of commit COMMIT, which ran `signoff run signoff/squall.toml` at the sign-off corners typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C, res and cap low), and at the project's own corner fs (fs, 1.8 V, 27 C). Figures with a sample count come from fixed-seed mismatch runs. The verdict was SIGNOFF OPEN: every row that failed is in `signoff/pending`. signoff's table marks these rows "on the schematic", and its notes name every block but tha as simulated from its SPICE netlist.
+The track-and-hold below is the one drawn in `layout/tha.py` and extracted by Magic (capacitance only), and every other block is its schematic. The figures are those of `.ci/run` on a clean clone of commit 4a95264, which ran `signoff run signoff/squall.toml` at the sign-off corners typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C, res and cap low), and at the project's own corner fs (fs, 1.8 V, 27 C). Figures with a sample count come from fixed-seed mismatch runs. The verdict was SIGNOFF OPEN: every row that failed is in `signoff/pending`. `signoff run signoff/tha.toml` in the same run ended with SIGNOFF PASS. signoff's table marks these rows "on the schematic", and its notes name every block but tha as simulated from its SPICE netlist.
 
 | Row | Limit | typical | slow | fast | fs | Bench |
 |---|---|---|---|---|---|---|
@@ -77,31 +77,46 @@ The start-up bench runs 800 ns after the supply ramp and requires the last 300 n
 
 The outputs cross the axis on met2 to the plates of the other half. Every port and the hold, well and gate nets are labelled in the top cell. `make layout-picture` draws the picture above with `layout/plot.py`.
 
-`signoff/tha.toml` signs the cell off. The kit's KLayout deck and Magic find no DRC error, netgen matches it to `cells/tha.sp`, and the tha bench runs on the extracted netlist at typical, slow and fast. Its planted fault leaves the dummy gates unconnected, and LVS fails on it. `signoff/squall.toml` gives tha its layout, so every bench there runs the extracted track-and-hold. The planted faults of the follower change `cells/tha.sp` and `layout/tha.py` together, and `make gds` redraws the cell in the faulted copy.
+`signoff/tha.toml` signs the cell off. The kit's KLayout deck and Magic find no DRC error, netgen matches it to `cells/tha.sp`, and the tha bench runs on the extracted netlist at typical, slow and fast, with SFDR of 52.17, 42.35 and 48.10 dB. Its planted fault leaves the dummy gates unconnected, and LVS fails on it. `signoff/squall.toml` gives tha its layout, so every bench there runs the extracted track-and-hold. The planted faults of the follower change `cells/tha.sp` and `layout/tha.py` together, and `make gds` redraws the cell in the faulted copy.
 
-The schematic no longer carries estimated wire loads. The 40 fF estimate of the wire along the preamp array sits on each output one level up, in `cells/flash.sp`, `cells/tha_load.sp` and the ladder bench. The 40 fF estimates of the follower n-well junctions are replaced by what Magic extracts. Magic extracts WIRING fF of wiring capacitance in the cell (`tha.wiring_fF` of `signoff run signoff/tha.toml` in the same `.ci/run`). The largest parts are 25 fF on each hold node, 19 fF on each well, 18 fF from each extra device gate to the opposite output (beside the 326 fF coupling capacitor), 15 fF from each output to vss and 7 fF from each hold node to its input.
+The schematic no longer carries estimated wire loads. The 40 fF estimate of the wire along the preamp array sits on each output one level up, in `cells/flash.sp`, `cells/tha_load.sp` and the ladder bench. The 40 fF estimates of the follower n-well junctions are replaced by what Magic extracts. Magic extracts 329 fF of wiring capacitance in the cell (`tha.wiring_fF` of `signoff run signoff/tha.toml` in the same `.ci/run`). The largest parts are 25 fF on each hold node, 19 fF on each well, 18 fF from each extra device gate to the opposite output (beside the 326 fF coupling capacitor), 15 fF from each output to vss and 7 fF from each hold node to its input.
 
-The table below sets each row that the track-and-hold moves on the schematic beside the same row on the extracted cell, at commit COMMIT. The schematic figures come from `make schematic-figures`, which runs every bench with `signoff sim ... --schematic` and exits 1 while a row is missed (the preamplifier gain). The extracted ones come from `.ci/run`. Rows that the track-and-hold does not move (the ladder, thresholds, clocks and preamplifier gain) change by less than 0.2 mV, 0.01 ns or 0.002.
+The table below sets each row that the track-and-hold moves on the schematic beside the same row on the extracted cell, both at commit 4a95264. The schematic figures come from `make schematic-figures`, which runs every bench with `signoff sim ... --schematic` and exits 1 while a row is missed (the preamplifier gain). The extracted ones come from `.ci/run`. Rows that the track-and-hold does not move (the ladder, thresholds, clocks and preamplifier gain) change by less than 0.2 mV, 0.01 ns or 0.002.
 
 | Row | typical | slow | fast | fs |
 |---|---|---|---|---|
-COMPARE
+| SNDR (dB) | 24.78 to 24.03 (-0.75) | 23.50 to 23.57 (+0.07) | 25.31 to 24.58 (-0.74) | 26.12 to 25.87 (-0.25) |
+| Track-and-hold SFDR (dB) | 51.97 to 52.17 (+0.20) | 42.56 to 42.35 (-0.21) | 47.17 to 48.10 (+0.93) | 45.24 to 45.55 (+0.31) |
+| Follower gain | 0.997 to 0.996 (-0.001) | 1.005 to 1.005 (-0.001) | 0.987 to 0.986 (-0.001) | 0.998 to 0.997 (-0.002) |
+| Loop gain of the cross-coupling | 0.087 to 0.086 (-0.001) | 0.077 to 0.077 (-0.001) | 0.095 to 0.094 (-0.001) | 0.096 to 0.095 (-0.001) |
+| n-well to output difference (mV) | 0.56 to 0.56 (+0.00) | 0.51 to 0.44 (-0.07) | 1.50 to 0.69 (-0.81) | 1.62 to 0.76 (-0.86) |
+| Current source Vsd - Vdsat (mV) | 509.4 to 511.3 (+2.0) | 256.9 to 256.4 (-0.5) | 743.6 to 748.6 (+5.0) | 633.6 to 637.0 (+3.4) |
+| Extra device Vsd - Vdsat (mV) | 368.0 to 373.1 (+5.1) | 121.2 to 122.9 (+1.7) | 601.2 to 610.9 (+9.7) | 490.5 to 498.8 (+8.3) |
+| Held output movement after the latch edge (mV) | 3.59 to 4.02 (+0.42) | 1.81 to 3.07 (+1.26) | 1.99 to 3.09 (+1.10) | 1.81 to 2.23 (+0.42) |
+| Distance of a wrongly coded sample from its threshold (mV) | 2.91 to 5.07 (+2.16) | 1.39 to 0.00 (-1.39) | 1.73 to 5.89 (+4.16) | 6.21 to 9.37 (+3.16) |
+| Last comparator decision before trk rises (ns) | 0.72 to 0.71 (-0.01) | 0.95 to 0.48 (-0.47) | 0.63 to 0.63 (+0.00) | 0.58 to 0.59 (+0.02) |
+| Total power (mW) | 5.94 to 5.94 (-0.00) |  |  |  |
+| Start-up (ns) |  | 225 to 235 (+10) |  |  |
+| n-well to output difference after start-up (mV) |  | 2.01 to 1.26 (-0.75) |  |  |
+
+Each output carries about 33 fF of extracted wiring to the supplies, the bias and its well. The held output moves 0.4 to 1.3 mV more after the latch edge, and the largest code error rises to 9.4 mV at fs against 12.5 mV. SNDR falls by up to 0.75 dB and stays above the 23 dB stretch. The last comparator decision at slow comes 0.47 ns later, 0.48 ns before trk rises against the 0.2 ns row. No row is missed, so neither the circuit nor the layout was changed for these.
 
 ### Run times
 
-The times below were measured on an 8-core machine with 2.0 GHz Xeon cores, the slower of the machines of the project's kind. Each bench's CPU time is that of its ngspice runs inside the same `.ci/run` of commit e968504, read from the operating system while it ran. Nothing else ran beside it.
+The times below were measured on an 8-core machine with 2.0 GHz Xeon cores, the slower of the machines of the project's kind. Each bench's CPU time is that of its ngspice runs inside the same `.ci/run` of commit 4a95264, read from the operating system while it ran. Nothing else ran beside it.
 
 | Bench | time-out | typical | slow | fast | fs |
 |---|---|---|---|---|---|
-| converter | 40 min | 141 s | 139 s | 153 s | 143 s |
-| tha | 70 min | 300 s | 315 s | 288 s | 292 s |
-| startup | 60 min | | 268 s | | |
-| follower (with the two faults' reruns) | 30 min | 25 s | 28 s | 23 s | 21 s |
-| ladder | 30 min | 24 s | 19 s | 11 s | 15 s |
-| clkgen | 30 min | 27 s | 28 s | 29 s | 30 s |
-| statics, one sample | 5 min | 12 s | 11 s | 9 s | |
+| converter | 40 min | 177 s | 179 s | 179 s | 171 s |
+| tha | 70 min | 349 s | 381 s | 344 s | 364 s |
+| tha, in `signoff/tha.toml` | 70 min | 376 s | 393 s | 369 s | |
+| startup | 60 min | | 324 s | | |
+| follower (with the two faults' reruns) | 30 min | 30 s | 43 s | 41 s | 32 s |
+| ladder | 30 min | 21 s | 23 s | 28 s | 21 s |
+| clkgen | 30 min | 33 s | 39 s | 35 s | 31 s |
+| statics, one sample | 5 min | 11 to 17 s | 11 to 15 s | 8 to 12 s | |
 
-The whole of `.ci/run` took 7 minutes 46 seconds of wall time and 51.7 minutes of CPU (`/usr/bin/time`). On the same machine, `.ci/run` on commit 5773e98, before the benches were made cheaper, took 209 minutes of CPU, with other simulations beside it, and its converter runs and its start-up run timed out. Each bench's time-out is at least four times its CPU time on a machine 2.5 times slower.
+The whole of `.ci/run` took 16 minutes 33 seconds of wall time and 82.0 minutes of CPU (`/usr/bin/time`). The extracted track-and-hold makes the benches around it about 20 % slower than on the schematic, and `signoff/tha.toml` runs the tha bench at three corners after `signoff/squall.toml`. On the same machine, `.ci/run` on commit 5773e98, before the benches were made cheaper, took 209 minutes of CPU, with other simulations beside it, and its converter runs and its start-up run timed out. Each bench's time-out is at least four times its CPU time on a machine 2.5 times slower.
 
 ## Ports
 
