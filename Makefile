@@ -57,23 +57,23 @@ test: $(BUILD)/python.stamp
 	$(PYTHON) -m pytest -q tests
 
 # Run the converter at typical and plot its spectrum
-converter: encoder $(BUILD)/python.stamp
+converter: encoder gds $(BUILD)/python.stamp
 	signoff sim signoff/squall.toml converter --corner typical
 	$(PYTHON) -m squall.plot $(CONVERTER_RUN) $(BUILD)/converter_spectrum.png
 
 # Run every check of every configuration
-signoff: encoder
+signoff: encoder gds
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
 	done
 
 # Run every bench on the schematics alone, to set beside the extracted figures
-schematic-figures: encoder
+schematic-figures: encoder gds
 	signoff sim signoff/squall.toml converter tha follower startup clkgen ladder statics --schematic \
 		--out $(BUILD)/signoff/squall-schematic -j $(JOBS)
 
 # Run each block's shortest bench at the crossed corners into doc/crossed_corners.rst
-crossed: $(BUILD)/python.stamp
+crossed: encoder gds $(BUILD)/python.stamp
 	$(PYTHON) -m squall.crossed $(JOBS)
 
 # Sweep the trk fall time and the dummy width at slow into doc/sweep_trk.rst

@@ -136,7 +136,7 @@ The cells are hand-written SPICE in `cells/`, one block a file, with `cells/flas
 
 You need the machine's ngspice 45, Verilator, Magic, netgen, KLayout with its Python module, SKY130A under `$PDK_ROOT` and the sign-off tool `signoff`. The project needs `signoff`: it runs every bench at the typical, slow and fast corners and at the project's fs corner, with mismatch where matching matters, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-On a fresh machine two commands do the set-up and the work. This one builds the encoder, runs the converter at typical, prints its SNDR and writes a spectrum to `build/converter_spectrum.png`:
+On a fresh machine two commands do the set-up and the work. This one builds the encoder, draws the track-and-hold, runs the converter at typical, prints its SNDR and writes a spectrum to `build/converter_spectrum.png`:
 
 ```
 make converter
