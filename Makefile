@@ -73,7 +73,7 @@ schematic-figures: encoder gds
 		--out $(BUILD)/signoff/squall-schematic -j $(JOBS)
 
 # Run each block's shortest bench at the crossed corners into doc/crossed_corners.rst
-crossed: encoder gds $(BUILD)/python.stamp
+crossed: gds $(BUILD)/python.stamp
 	$(PYTHON) -m squall.crossed $(JOBS)
 
 # Sweep the trk fall time and the dummy width at slow into doc/sweep_trk.rst
