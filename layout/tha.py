@@ -106,21 +106,22 @@ def stack(c, x, y, top):
         via3(c, x, y)
 
 
-def contacts_along(c, layer, x, y1, y2, pitch):
-    """A column of square cuts of one layer between y1 and y2, centred on x."""
-    count = int((y2 - y1 - CONTACT) / pitch) + 1
-    start = (y1 + y2) / 2 - (count - 1) * pitch / 2
+def contacts(c, layer, low, high, at, pitch, vertical):
+    """A row of square cuts of one layer between low and high, centred on the line at."""
+    count = int((high - low - CONTACT) / pitch) + 1
+    start = (low + high) / 2 - (count - 1) * pitch / 2
     for k in range(count):
-        y = start + k * pitch
-        c.box(layer, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        position = start + k * pitch
+        x, y = (at, position) if vertical else (position, at)
+        square(c, layer, x, y, CONTACT)
+
+
+def contacts_along(c, layer, x, y1, y2, pitch):
+    contacts(c, layer, y1, y2, x, pitch, vertical=True)
 
 
 def contacts_across(c, layer, x1, x2, y, pitch):
-    count = int((x2 - x1 - CONTACT) / pitch) + 1
-    start = (x1 + x2) / 2 - (count - 1) * pitch / 2
-    for k in range(count):
-        x = start + k * pitch
-        c.box(layer, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    contacts(c, layer, x1, x2, y, pitch, vertical=False)
 
 
 class Mos:
