@@ -16,7 +16,7 @@ The track-and-hold carries the design. Its PMOS source follower restores its own
 
 ## Results
 
-The track-and-hold below is the one drawn in `layout/tha.py` and extracted by Magic (capacitance only), and every other block is its schematic. The figures are those of `.ci/run` on a clean clone of commit 4a95264 (the runs of commits cd7b7db and dfc7ebf gave the same figures), which ran `signoff run signoff/squall.toml` at the sign-off corners typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C, res and cap low), and at the project's own corner fs (fs, 1.8 V, 27 C). Figures with a sample count come from fixed-seed mismatch runs. The verdict was SIGNOFF OPEN: every row that failed is in `signoff/pending`. `signoff run signoff/tha.toml` in the same run ended with SIGNOFF PASS. signoff's table marks these rows "on the schematic", and its notes name every block but tha as simulated from its SPICE netlist.
+The track-and-hold below is the one drawn in `layout/tha.py` and extracted by Magic (capacitance only), and every other block is its schematic. The figures are those of `.ci/run` on a clean clone of commit 4a95264 (the runs of commits cd7b7db, dfc7ebf and ee46879 gave the same figures), which ran `signoff run signoff/squall.toml` at the sign-off corners typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C, res and cap low), and at the project's own corner fs (fs, 1.8 V, 27 C). Figures with a sample count come from fixed-seed mismatch runs. The verdict was SIGNOFF OPEN: every row that failed is in `signoff/pending`. `signoff run signoff/tha.toml` in the same run ended with SIGNOFF PASS. signoff's table marks these rows "on the schematic", and its notes name every block but tha as simulated from its SPICE netlist.
 
 | Row | Limit | typical | slow | fast | fs | Bench |
 |---|---|---|---|---|---|---|
@@ -103,20 +103,20 @@ Each output carries about 33 fF of extracted wiring to the supplies, the bias an
 
 ### Run times
 
-The times below were measured on an 8-core machine with 2.0 GHz Xeon cores, the slower of the machines of the project's kind. Each bench's CPU time is that of its ngspice runs inside the same `.ci/run` of commit dfc7ebf, read from the operating system while it ran. Nothing else ran beside it. The last column is the largest time of that bench over three such runs of commits 4a95264, cd7b7db and dfc7ebf, which differ by up to a quarter with the same figures.
+The times below were measured on an 8-core machine with 2.0 GHz Xeon cores, the slower of the machines of the project's kind. Each bench's CPU time is that of its ngspice runs inside the same `.ci/run` of commit dfc7ebf, read from the operating system while it ran. Nothing else ran beside it. The last column is the largest time of that bench over four such runs of commits 4a95264, cd7b7db, dfc7ebf and ee46879, which differ by up to a quarter with the same figures.
 
-| Bench | time-out | typical | slow | fast | fs | largest of three runs |
+| Bench | time-out | typical | slow | fast | fs | largest of four runs |
 |---|---|---|---|---|---|---|
 | converter | 40 min | 152 s | 157 s | 160 s | 145 s | 179 s |
-| tha | 80 min | 305 s | 319 s | 291 s | 292 s | 381 s |
+| tha | 80 min | 305 s | 319 s | 291 s | 292 s | 399 s |
 | tha, in `signoff/tha.toml` | 80 min | 318 s | 324 s | 303 s | | 393 s |
 | startup | 75 min | | 289 s | | | 355 s |
-| follower (with the two faults' reruns) | 30 min | 24 s | 34 s | 30 s | 26 s | 43 s |
+| follower (with the two faults' reruns) | 30 min | 24 s | 34 s | 30 s | 26 s | 46 s |
 | ladder | 30 min | 16 s | 18 s | 22 s | 15 s | 28 s |
-| clkgen | 30 min | 34 s | 34 s | 37 s | 32 s | 42 s |
+| clkgen | 30 min | 34 s | 34 s | 37 s | 32 s | 43 s |
 | statics, one sample | 5 min | 8 to 16 s | 9 to 14 s | 10 to 14 s | | 17 s |
 
-The whole of `.ci/run` took 14 minutes 9 seconds of wall time and 70.6 minutes of CPU (`/usr/bin/time`), and 16 minutes 33 seconds and 82.0 minutes in the slowest of the three runs. The extracted track-and-hold makes the benches around it about 20 % slower than on the schematic, and `signoff/tha.toml` runs the tha bench at three corners after `signoff/squall.toml`. On the same machine, `.ci/run` on commit 5773e98, before the benches were made cheaper, took 209 minutes of CPU, with other simulations beside it, and its converter runs and its start-up run timed out. Each bench's time-out is at least four times its largest CPU time on a machine 2.5 times slower.
+The whole of `.ci/run` took 14 minutes 9 seconds of wall time and 70.6 minutes of CPU (`/usr/bin/time`). Over the four runs the longest wall time was 16 minutes 33 seconds and the most CPU 82.9 minutes. The extracted track-and-hold makes the benches around it about 20 % slower than on the schematic, and `signoff/tha.toml` runs the tha bench at three corners after `signoff/squall.toml`. On the same machine, `.ci/run` on commit 5773e98, before the benches were made cheaper, took 209 minutes of CPU, with other simulations beside it, and its converter runs and its start-up run timed out. Each bench's time-out is at least four times its largest CPU time on a machine 2.5 times slower.
 
 ## Ports
 
