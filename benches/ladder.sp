@@ -163,10 +163,12 @@ if found = 15
   let preamp_error_mv = 1000*vecmax(abs(preamp_error[1,15]))
   echo "threshold_error_mv = $&threshold_error_mv"
   echo "preamp_error_mv = $&preamp_error_mv"
-  let trip_mv = 1000*trip[1,15]
   let lag_mv = 1000*lag[1,15]
-  echo trip points in mV: $&trip_mv
   echo ramp lag in mV: $&lag_mv
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let trip_mv = 1000*trip[$k]
+    echo "trip_mv_$k = $&trip_mv"
+  end
 
 * measure gain and output time constant at thresholds 1, 8 and 15
 * Cc opens at DC, so the drive that holds each trip point is found again from operating points:

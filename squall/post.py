@@ -1,4 +1,4 @@
-"""Post-processing of the converter, tha and startup benches."""
+"""Post-processing of the converter, tha, startup and ladder benches."""
 
 import os
 import sys
@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .model import worst_linearity
 from .settling import settle_time
 from .spectrum import sfdr_db, sndr_db
 from .waves import MeasurementError, need, read_figures, read_wrdata, sample_at
@@ -196,13 +197,45 @@ def converter(folder, figures):
     # compare the codes with an ideal quantization of the held samples
     codes_read = cycle_codes(time, waves, figures)
     latency = match_latency(quantize(at_latch), codes_read)
-    return {
+    results = {
         "sndr_db": sndr,
         "latency_cycles": latency,
         "code_error_mv": code_error_mv(at_latch, codes_read, latency),
         "settling_error_mv": 1e3 * max(errors),
         "decision_margin_ns": 1e9 * min(margins),
     }
+
+    # A record in which no bit changes has no latch delay, so the figures stay unprinted and their rows fail.
+    delays = latch_delays(lat_rise, decisions, samples[0])
+    if delays:
+        results["latch_delay_min_ns"] = 1e9 * delays[0]
+        results["latch_delay_max_ns"] = 1e9 * delays[1]
+    return results
+
+
+def latch_delays(latch_edges, decisions, start):
+    """Shortest and longest time from a latch edge to the thermometer bits that change after it.
+
+    Only decisions from start on count, because the latches' first cycle
+    begins from the power-up state.
+    """
+    latch_edges = np.sort(np.asarray(latch_edges, dtype=float))
+    decisions = np.asarray(decisions, dtype=float)
+    decisions = decisions[decisions >= start]
+    if decisions.size == 0:
+        return None
+    index = np.searchsorted(latch_edges, decisions) - 1
+    if np.any(index < 0):
+        raise MeasurementError(f"a thermometer bit changes at {1e9 * decisions[index < 0][0]:.2f} ns, before any latch edge")
+    delays = decisions - latch_edges[index]
+    return float(delays.min()), float(delays.max())
+
+
+def ladder(folder, figures):
+    """DNL and INL of the model fed with the 15 trip points of the comparator array."""
+    trips = np.array([need(figures, f"trip_mv_{k}") for k in range(1, 16)])
+    dnl, inl = worst_linearity(trips / 1e3)
+    return {"dnl_lsb": dnl, "inl_lsb": inl}
 
 
 def tha(folder, figures):
@@ -262,7 +295,7 @@ def startup(folder, figures):
     }
 
 
-BENCHES = {"converter": converter, "tha": tha, "startup": startup}
+BENCHES = {"converter": converter, "tha": tha, "startup": startup, "ladder": ladder}
 
 
 def main(argv=None):

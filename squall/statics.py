@@ -8,7 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .model import ModelError, thresholds_from_taps, worst_linearity
+
 CHANNELS = range(1, 16)
+TAPS = range(0, 17)
 LSB_MV = 50.0
 SEARCH_SPAN_MV = 40.0
 # seven halvings of the 80 mV span
@@ -75,29 +78,34 @@ class Bisection:
         return self.midpoints()
 
 
-def parse_levels(text, channels):
-    """The q level of each channel from lines '@level K VALUE'."""
+def parse_marked(text, marker, keys):
+    """Values of lines 'MARKER K VALUE', one for each key K, in the order of the keys."""
     failed = re.findall(r"(?im)^\s*meas\S*\s+tran\s+(\S+).*failed", text)
     if failed:
         raise OutputError(f"measure {', '.join(failed)} failed")
-    levels = {}
+    values = {}
     for line in text.splitlines():
-        if not line.startswith("@level"):
+        if not line.startswith(marker + " "):
             continue
         words = line.split()
         if len(words) != 3:
             raise OutputError(f"garbled line: {line!r}")
         try:
-            channel, value = int(words[1]), float(words[2])
+            key, value = int(words[1]), float(words[2])
         except ValueError:
             raise OutputError(f"garbled line: {line!r}") from None
-        if channel in levels:
-            raise OutputError(f"channel {channel} read twice")
-        levels[channel] = value
-    missing = [channel for channel in channels if channel not in levels]
+        if key in values:
+            raise OutputError(f"{marker} {key} read twice")
+        values[key] = value
+    missing = [key for key in keys if key not in values]
     if missing:
-        raise OutputError(f"no level for channel {', '.join(map(str, missing))}")
-    return [levels[channel] for channel in channels]
+        raise OutputError(f"no {marker} line for {', '.join(map(str, missing))}")
+    return [values[key] for key in keys]
+
+
+def parse_levels(text, channels):
+    """The q level of each channel from lines '@level K VALUE'."""
+    return parse_marked(text, "@level", channels)
 
 
 def decide(levels, vdd):
@@ -192,8 +200,24 @@ def deck(header, netlist, common_mode, channels):
                   f"xlat{k} pp{k} pn{k} clk q{k} vdd vss latch"]
     lines += ["", "* dummy preamps on the ladder ends", f"vdummy dummy_source 0 dc {common_mode}", f"rdummy dummy_source dummy {SOURCE_OHMS}",
               "xdummy0 dummy dummy t0 t16 dp0 dn0 ibias vdd vss preamp", "xdummy16 dummy dummy t16 t0 dp16 dn16 ibias vdd vss preamp", ""]
-    lines += [".save " + " ".join(f"v(q{k})" for k in channels), ".end"]
+    lines += [".save " + " ".join(f"v(q{k})" for k in channels), ".save " + " ".join(f"v(t{k})" for k in TAPS), ".end"]
     return "\n".join(lines) + "\n"
+
+
+def tap_commands(at_ns):
+    """Read every ladder tap at one instant of the paused transient."""
+    commands = []
+    for k in TAPS:
+        commands += [f"unlet tap{k}", f"meas tran tap{k} find v(t{k}) at={at_ns:g}n", f'echo "@tap {k} $&tap{k}"']
+    return commands
+
+
+def read_taps(session, at_ns):
+    text = session.run(tap_commands(at_ns))
+    errors = find_errors(text)
+    if errors:
+        raise OutputError("ngspice: " + "; ".join(errors[:3]))
+    return parse_marked(text, "@tap", TAPS)
 
 
 def trial_commands(common_mode, differences_mv, channels, trial, trials):
@@ -272,6 +296,10 @@ def evaluate(session, common_mode, differences_mv, channels, vdd, trial=1, trial
     return decide(parse_levels(text, channels), vdd)
 
 
+def trial_count():
+    return math.ceil(math.log2(2 * SEARCH_SPAN_MV / RESOLUTION_MV))
+
+
 def search(session, common_mode, vdd, channels=CHANNELS):
     """Every channel's trip point in mV, differential, found together."""
     channels = list(channels)
@@ -279,7 +307,7 @@ def search(session, common_mode, vdd, channels=CHANNELS):
     bisection = Bisection([value - SEARCH_SPAN_MV for value in ideal], [value + SEARCH_SPAN_MV for value in ideal])
 
     # halve every bracket until it is narrow enough
-    trials = math.ceil(math.log2(2 * SEARCH_SPAN_MV / RESOLUTION_MV))
+    trials = trial_count()
     print(f"searching {SEARCH_SPAN_MV:g} mV either side of each ideal threshold in {trials} trials", flush=True)
     for trial in range(1, trials + 1):
         bisection.record(evaluate(session, common_mode, bisection.midpoints(), channels, vdd, trial, trials))
@@ -309,18 +337,26 @@ def main():
         session = Ngspice(deck_path, folder / "statics.ngspice.log")
         try:
             trip_points = search(session, common_mode, vdd)
+            taps = read_taps(session, CYCLE_NS * (trial_count() - 1) + READ_AT_NS)
         finally:
             code = session.close()
         if code:
             raise OutputError(f"ngspice exited with {code}")
-    except (SearchError, OutputError, OSError) as problem:
+
+        # refer each trip point to its own taps, and feed both to the model
+        offsets = [trip - 1e3 * (taps[k] - taps[16 - k]) for k, trip in zip(CHANNELS, trip_points)]
+        dnl, inl = worst_linearity(thresholds_from_taps(taps, [offset / 1e3 for offset in offsets]))
+    except (SearchError, OutputError, ModelError, OSError) as problem:
         print(f"statics: {problem}", file=sys.stderr)
         return 1
 
-    offsets = {k: trip - ideal_threshold_mv(k) for k, trip in zip(CHANNELS, trip_points)}
-    print(f"offset_mv = {offsets[8]:.4f}")
-    for k, offset in offsets.items():
+    print(f"offset_mv = {offsets[CHANNELS.index(8)]:.4f}")
+    for k, offset in zip(CHANNELS, offsets):
         print(f"offset_mv_{k} = {offset:.4f}")
+    for k in TAPS:
+        print(f"tap_v_{k} = {taps[k]:.6f}")
+    print(f"dnl_lsb = {dnl:.4f}")
+    print(f"inl_lsb = {inl:.4f}")
     return 0
 
 

@@ -579,3 +579,70 @@ def test_tha_post_fails_without_the_vector_names(tmp_path):
     path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
     with pytest.raises(MeasurementError, match="wr_vecnames"):
         post.tha(tmp_path, read_figures(tmp_path / "run.log"))
+
+
+# latch delays
+
+@pytest.mark.parametrize("decisions", [
+    [(4, 5, 0.3, True), (9, 20, 0.9, False)],
+    [(4, 5, 0.9, False), (9, 20, 0.3, True)],
+    [(4, 5, 0.9, True), (9, 5, 0.3, True)],
+])
+def test_converter_post_gives_the_shortest_and_longest_latch_delay(tmp_path, decisions):
+    # each synthetic decision also returns 0.1 ns after a neighbouring latch edge
+    converter_run(tmp_path, decisions=decisions)
+    results = run_converter_post(tmp_path)
+    print(f"latch delays {results['latch_delay_min_ns']:.3f} to {results['latch_delay_max_ns']:.3f} ns")
+    assert results["latch_delay_min_ns"] == pytest.approx(0.1, abs=0.02)
+    assert results["latch_delay_max_ns"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_converter_post_leaves_out_latch_delays_when_no_bit_changes(tmp_path):
+    converter_run(tmp_path)
+    results = run_converter_post(tmp_path)
+    assert "latch_delay_min_ns" not in results and "latch_delay_max_ns" not in results
+
+
+@pytest.mark.parametrize("decisions", [[5.5e-9, 10.4e-9], [10.4e-9, 5.5e-9]])
+def test_latch_delays_pick_the_extremes_in_either_order(decisions):
+    edges = [0.15e-9, 5.15e-9, 10.15e-9]
+    assert post.latch_delays(edges, decisions, 1e-9) == pytest.approx((0.25e-9, 0.35e-9))
+
+
+def test_latch_delays_ignore_decisions_before_the_record():
+    edges = [0.15e-9, 5.15e-9, 10.15e-9]
+    assert post.latch_delays(edges, [0.23e-9, 5.5e-9, 10.4e-9], 5e-9) == pytest.approx((0.25e-9, 0.35e-9))
+
+
+def test_latch_delays_refuse_a_decision_before_any_latch_edge():
+    with pytest.raises(MeasurementError):
+        post.latch_delays([5.15e-9], [5.0e-9, 5.5e-9], 1e-9)
+
+
+# ladder post
+
+def ladder_log(folder, trips_mv):
+    write_run_log(folder, **{f"trip_mv_{k}": trip for k, trip in enumerate(trips_mv, 1)})
+
+
+def test_ladder_post_gives_zero_for_ideal_trip_points(tmp_path):
+    ladder_log(tmp_path, [50.0 * (k - 8) for k in range(1, 16)])
+    results = post.ladder(tmp_path, read_figures(tmp_path / "run.log"))
+    assert results["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert results["inl_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift_mv", [15.0, -15.0])
+def test_ladder_post_gives_the_model_dnl_of_a_moved_trip_point(tmp_path, shift_mv):
+    trips = [50.0 * (k - 8) for k in range(1, 16)]
+    trips[9] += shift_mv
+    ladder_log(tmp_path, trips)
+    results = post.ladder(tmp_path, read_figures(tmp_path / "run.log"))
+    assert results["dnl_lsb"] == pytest.approx(0.3)
+    assert results["inl_lsb"] == pytest.approx(0.3)
+
+
+def test_ladder_post_fails_on_a_missing_trip_point(tmp_path):
+    ladder_log(tmp_path, [50.0 * (k - 8) for k in range(1, 15)])
+    with pytest.raises(MeasurementError, match="trip_mv_15"):
+        post.ladder(tmp_path, read_figures(tmp_path / "run.log"))

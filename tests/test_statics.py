@@ -216,6 +216,11 @@ for line in sys.stdin:
             print(f"Error: channel {k} driven at {common_mode} V")
         difference_mv = 1000 * (inputs[k]["p"] - inputs[k]["n"])
         print(f"@level {k} {1.8 if difference_mv > 50 * (k - 8) + offsets[k - 1] else 0.0}")
+    found = re.match(r'echo "@tap (\d+) \$&tap\d+"', line)
+    if found:
+        k = int(found[1])
+        taps = os.environ.get("STAND_IN_TAPS")
+        print(f"@tap {k} {float(taps.split(',')[k]) if taps else 0.73 + 0.025 * k}")
     found = re.match(r'echo "(@end \d+)"', line)
     if found:
         print(found[1], flush=True)
@@ -259,6 +264,39 @@ def test_main_reports_channel_8_with_the_sign_of_its_trip_point(stand_in, capsys
     for k in statics.CHANNELS:
         assert figures[f"offset_mv_{k}"] == pytest.approx(offsets[k - 1], abs=statics.RESOLUTION_MV / 2)
     assert figures["follower_common_mode_v"] == pytest.approx(0.8734)
+
+
+def test_main_feeds_the_trip_points_to_the_model(stand_in, capsys):
+    # threshold 5 sits 15 mV (0.3 LSB) high, so codes 4 and 5 differ by 0.3 LSB either way
+    offsets = ["0.3125"] * 15
+    offsets[4] = "15.3125"
+    stand_in.setenv("STAND_IN_OFFSETS", ",".join(offsets))
+    assert statics.main() == 0
+    figures = printed_figures(capsys.readouterr().out)
+    print(f"dnl {figures['dnl_lsb']} inl {figures['inl_lsb']}")
+    assert figures["dnl_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert figures["inl_lsb"] == pytest.approx(0.3, abs=0.02)
+
+
+def test_main_refers_each_offset_to_its_own_taps(stand_in, capsys):
+    # tap 5 is 4 mV high, so comparator 5 trips 4 mV below its taps while its threshold stays ideal
+    taps = [0.73 + 0.025 * k for k in range(17)]
+    taps[5] += 0.004
+    stand_in.setenv("STAND_IN_TAPS", ",".join(map(str, taps)))
+    stand_in.setenv("STAND_IN_OFFSETS", ",".join(["0.3125"] * 15))
+    assert statics.main() == 0
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["offset_mv_5"] == pytest.approx(-4.0, abs=statics.RESOLUTION_MV)
+    assert figures["offset_mv_4"] == pytest.approx(0.0, abs=statics.RESOLUTION_MV)
+    assert figures["tap_v_5"] == pytest.approx(taps[5])
+    assert figures["dnl_lsb"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_main_fails_on_a_missing_tap(stand_in, capsys):
+    stand_in.setenv("STAND_IN_OFFSETS", ",".join(["1.0"] * 15))
+    stand_in.setenv("STAND_IN_TAPS", ",".join(["0.9"] * 16 + ["garbled"]))
+    assert statics.main() == 1
+    assert "dnl_lsb" not in capsys.readouterr().out
 
 
 def test_main_drives_the_channels_at_the_follower_level(stand_in, capsys):
