@@ -20,7 +20,10 @@ vinn inn_source 0 sin({vcm_in} {-peak} {fin})
 rinn inn_source inn 50
 
 * sample clock falls at 2.5 ns + k*5 ns
-vclk clk_source 0 pulse(0 {vdd} 0 50p 50p 2.45n {period})
+* CLK starts high, so the operating point is solved in track with each hold node on its input.
+* Solved in hold, the floating hold nodes sit near ground, and the extra devices' gate bias
+* recovers through its 300 kohm resistors over the whole record.
+vclk clk_source 0 pulse({vdd} 0 2.5n 50p 50p 2.45n {period})
 rclk clk_source clk 50
 vrst rst_source 0 pulse(0 {vdd} 4n 50p 50p 1 2)
 rrst rst_source rst_n 50
@@ -52,7 +55,8 @@ let tone_hz = @vinp[sin][2]
 let period_ns = 1e9*@vclk[pulse][6]
 print tone_hz
 print period_ns
-echo "first_sample_ns = 12.5"
+let first_sample_ns = 1e9*(@vclk[pulse][2] + 2*@vclk[pulse][6])
+echo "first_sample_ns = $&first_sample_ns"
 echo "samples = 64"
 echo "vdd = $&vdd_level"
 echo "power_mw = $&power_mw"
