@@ -13,7 +13,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONVERTER_RUN := $(BUILD)/signoff/squall.sim.converter/spec/converter/typical
 
-.PHONY: all encoder gds layout-picture test converter signoff schematic-figures crossed sweep-trk clean
+.PHONY: all encoder gds layout-picture test converter signoff schematic-figures crossed sweep-trk yield clean
 
 
 all: encoder gds
@@ -72,6 +72,14 @@ schematic-figures: encoder gds
 	signoff sim signoff/squall.toml converter tha follower startup clkgen ladder statics --schematic \
 		--out $(BUILD)/signoff/squall-schematic -j $(JOBS)
 
+# Run 200 mismatch samples of statics at typical into doc/yield.rst
+# A sample that misses a row makes signoff sim exit 1, and the report still lists it.
+YIELD_DIR := $(BUILD)/signoff/yield
+yield: encoder gds $(BUILD)/python.stamp
+	-signoff sim signoff/squall.toml statics --corner typical --samples 200 -j $(JOBS) --out $(YIELD_DIR)
+	$(PYTHON) -m squall.yield_report $(YIELD_DIR)/spec/statics $(ROOT)/doc/yield.rst $(ROOT)/doc/yield.png \
+		"signoff sim signoff/squall.toml statics --corner typical --samples 200"
+
 # Run each block's shortest bench at the crossed corners into doc/crossed_corners.rst
 crossed: gds $(BUILD)/python.stamp
 	$(PYTHON) -m squall.crossed $(JOBS)
@@ -82,3 +90,20 @@ sweep-trk: $(BUILD)/python.stamp
 
 clean:
 	rm -rf $(BUILD)/encoder $(BUILD)/gds $(BUILD)/home
+
+.PHONY: encoder-bench encoder-flow
+
+# Run the encoder's Icarus bench and reset test
+encoder-bench:
+	$(PYTHON) -m squall.encoder_bench
+
+# Take the encoder through the stock sky130hd flow
+encoder-flow:
+	$(PYTHON) -m squall.encoder_flow
+
+.PHONY: curves
+
+# Draw the datasheet's model curves from the signoff run into doc/
+curves: $(BUILD)/python.stamp
+	$(PYTHON) -m squall.curves $(BUILD)/signoff/squall/spec/model/typical/model.json \
+		$(BUILD)/signoff/squall/spec/statics/typical_sample_1 $(ROOT)/doc

@@ -36,12 +36,12 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - The offset budget left out the second pair and load of each threshold.
      - major
      - Each pair has 3.6 um2 or more of gate, the loads are 1.4 um wide and the latch offset is divided by the preamp gain.
-     - ``statics`` bench, 20 samples. The 200-sample yield run is open.
+     - ``statics`` bench, 20 samples, and ``make yield`` with 200 samples (``doc/yield.rst``). Run.
    * - 6
      - The planted ladder fault (one doubled segment) moves DNL by only 0.4 LSB, inside the limit.
      - major
      - The fault wires pair B of preamp 12 to tap 12, which moves threshold 12 to zero.
-     - Open: the fault comes with the model that turns offsets into DNL.
+     - Planted fault ``preamp12_tap12``, which fails the project row ``ladder_dnl`` (the model's DNL of the ladder bench's trip points, at most 0.25 LSB at every corner) with a DNL of 1 LSB. Run.
    * - 7
      - The start-up figure was undefined: timed from a 1 us ramp it always reads long, and pedestal steps keep a tight band from being entered.
      - major
@@ -56,17 +56,17 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - The encoder latency was given as two cycles with one register.
      - minor
      - Input and output registers, two cycles. D is read mid-cycle.
-     - ``converter`` measures the latency (case 19). The encoder's own bench is open.
+     - ``converter`` measures the latency (case 19). The encoder's Icarus bench checks D two enc_clk edges after each word against a reference model. Run.
    * - 10
      - The jitter budget of 12 ps gives 22.0 dB, not 21 dB.
      - minor
      - 14.4 ps is the bound for 21 dB with ideal quantization.
-     - Open: the model's unit test.
+     - The model's unit test finds the bound with ideal quantization within 0.5 ps of 14.4 ps, and the ``model`` bench prints the bound with the converter's own errors. Run.
    * - 11
      - enc_clk was CLK buffered, so an ordinary rising-edge encoder captures t[15:1] just as the latches fire. In ngspice the result is half a cycle late but right, and on chip the clock tree mixes old and new bits.
      - major
      - enc_clk is CLK inverted, and the encoder registers t[15:1] on its rising edge, 2.5 ns after the latches fire, while their SR latches hold.
-     - ``clkgen`` prints enc_delay_ps, with a project row of at most 0.5 ns from CLK's fall; ``converter`` reads correct codes. Constraining t[15:1] in the flow is open with the encoder flow.
+     - ``clkgen`` prints enc_delay_ps, with a project row of at most 0.5 ns from CLK's fall; ``converter`` reads correct codes. The encoder flow constrains t[15:1] as launched by enc_clk's falling edge with 0.15 to 1.25 ns of latch delay, and the converter's rows ``latch_delay_min`` and ``latch_delay_max`` hold the measured delays inside that window. Run.
    * - 12
      - Start-up measured against the run's own final value passes a circuit that starts in a wrong state, or one whose bias settles with a 10 us time constant.
      - major
@@ -86,7 +86,7 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - With the extra device's gate AC-coupled (corner near 1.5 MHz), a DC sweep of the held level reads the gain without the boost, 0.90 to 0.93, below the limit. A model parameter taken from .op or a DC sweep would be wrong in the same way.
      - minor
      - The follower bench takes every gain from .ac at 10 MHz, at the operating point and at both ends of the held range. The model must take the follower's gain and distortion from held samples of a transient.
-     - ``follower`` bench. The model's part is open.
+     - ``follower`` bench. The ``model`` bench fits the follower's polynomial to held samples of a transient. Run.
    * - 16
      - CI failed on a slower machine of the project's kind (2.0 GHz cores): one converter run took 9.3 minutes of CPU, the three converter runs passed their 15-minute time-out with every corner and mismatch sample running at once, and the whole of CI took 196 minutes of CPU.
      - blocker
