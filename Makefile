@@ -101,9 +101,17 @@ encoder-bench:
 encoder-flow:
 	$(PYTHON) -m squall.encoder_flow
 
-.PHONY: curves
+.PHONY: curves datasheet
 
 # Draw the datasheet's model curves from the signoff run into doc/
 curves: $(BUILD)/python.stamp
 	$(PYTHON) -m squall.curves $(BUILD)/signoff/squall/spec/model/typical/model.json \
 		$(BUILD)/signoff/squall/spec/statics/typical_sample_1 $(ROOT)/doc
+
+# Write the datasheet's table of rows and its curves from the values of the last make signoff
+# RUN names that run in the table, for example RUN="the .ci/run of commit abc1234".
+RUN ?= make signoff
+datasheet: curves
+	$(PYTHON) -m squall.rows $(ROOT)/doc/datasheet_rows.rst "$(RUN)" \
+		signoff/squall.toml $(BUILD)/signoff/squall/spec/values.csv \
+		signoff/tha.toml $(BUILD)/signoff/tha/spec/values.csv

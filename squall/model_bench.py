@@ -11,8 +11,7 @@ import numpy as np
 from . import model
 from .blocks import SimulationError, converter_run, held_record, noise_estimate
 from .model import Converter, ModelError, Tone, coherent_bin, fit_follower, record_edges
-from .statics import Ngspice, OutputError, SearchError, deck, follower_common_mode, read_environment, read_taps, search
-from .statics import CHANNELS, CYCLE_NS, READ_AT_NS, trial_count
+from .statics import CHANNELS, OutputError, SearchError, read_environment, trip_points_and_taps
 from .waves import MeasurementError
 
 TARGET_DB = 21.0
@@ -31,18 +30,8 @@ def report(results):
 
 
 def thresholds(header, netlist, folder, vdd):
-    """Trip points of the 15 comparators at the follower's level, and the ladder taps, in V."""
-    common_mode = follower_common_mode(header, netlist, folder, vdd)
-    deck_path = folder / "statics.sp"
-    deck_path.write_text(deck(header, netlist, common_mode, CHANNELS))
-    session = Ngspice(deck_path, folder / "statics.ngspice.log")
-    try:
-        trips = search(session, common_mode, vdd)
-        taps = read_taps(session, CYCLE_NS * (trial_count() - 1) + READ_AT_NS)
-    finally:
-        code = session.close()
-    if code:
-        raise OutputError(f"ngspice exited with {code} in the trip-point search")
+    """Thresholds of the 15 comparators at the held output from their trip points and offsets, and the taps, in V."""
+    trips, taps = trip_points_and_taps(header, netlist, folder, vdd)
     offsets = [trip / 1e3 - (taps[k] - taps[16 - k]) for k, trip in zip(CHANNELS, trips)]
     return model.thresholds_from_taps(taps, offsets), np.array(taps)
 

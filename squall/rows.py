@@ -112,7 +112,8 @@ def table(specs, values, run):
                      source(spec)])
     widths = [max(len(line[k]) for line in [header, *rows]) for k in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
-    lines = [".. Written by python3 -m squall.rows from the values of " + run + ". Do not edit.", "", rule,
+    lines = [".. Written by python3 -m squall.rows from the values of " + run + ". Do not edit.", "",
+             f"The values below come from {run}.", "", rule,
              "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
     lines += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in rows]
     return "\n".join(lines + [rule, ""])

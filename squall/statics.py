@@ -278,6 +278,28 @@ class Ngspice:
         return code
 
 
+def trip_points_and_taps(header, netlist, folder, vdd):
+    """Trip points of the 15 comparators in mV at the follower's common mode, and the ladder taps in V."""
+
+    # read the follower's common mode in track
+    common_mode = follower_common_mode(header, netlist, folder, vdd)
+    print(f"follower_common_mode_v = {common_mode:.5f}", flush=True)
+
+    # search the trip points at that level
+    deck_path = folder / "statics.sp"
+    deck_path.write_text(deck(header, netlist, common_mode, CHANNELS))
+    print(f"deck {deck_path}", flush=True)
+    session = Ngspice(deck_path, folder / "statics.ngspice.log")
+    try:
+        trip_points = search(session, common_mode, vdd)
+        taps = read_taps(session, CYCLE_NS * (trial_count() - 1) + READ_AT_NS)
+    finally:
+        code = session.close()
+    if code:
+        raise OutputError(f"ngspice exited with {code}")
+    return trip_points, taps
+
+
 def read_environment():
     settings = {name: os.environ.get(f"SIGNOFF_{name}") for name in ENVIRONMENT}
     for name, value in settings.items():
@@ -326,22 +348,7 @@ def main():
         vdd = float(settings["VDD"])
         folder = Path(settings["DIR"])
 
-        # read the follower's common mode in track
-        common_mode = follower_common_mode(settings["HEADER"], settings["NETLIST"], folder, vdd)
-        print(f"follower_common_mode_v = {common_mode:.5f}", flush=True)
-
-        # search the trip points at that level
-        deck_path = folder / "statics.sp"
-        deck_path.write_text(deck(settings["HEADER"], settings["NETLIST"], common_mode, CHANNELS))
-        print(f"deck {deck_path}", flush=True)
-        session = Ngspice(deck_path, folder / "statics.ngspice.log")
-        try:
-            trip_points = search(session, common_mode, vdd)
-            taps = read_taps(session, CYCLE_NS * (trial_count() - 1) + READ_AT_NS)
-        finally:
-            code = session.close()
-        if code:
-            raise OutputError(f"ngspice exited with {code}")
+        trip_points, taps = trip_points_and_taps(settings["HEADER"], settings["NETLIST"], folder, vdd)
 
         # refer each trip point to its own taps, and feed both to the model
         offsets = [trip - 1e3 * (taps[k] - taps[16 - k]) for k, trip in zip(CHANNELS, trip_points)]

@@ -1,0 +1,135 @@
+squall-sampler datasheet
+========================
+
+squall-sampler is a 4-bit, 200 MS/s sub-sampling flash ADC for the SKY130 process (sky130A, 1.8 V devices). It digitizes an input band at 800 to 822 MHz directly, with no mixer, by sampling it at a quarter of its centre frequency (m = 4), so the band folds to 0 to 22 MHz and an 809.375 MHz tone appears at 9.375 MHz in the output codes. It is built for the baseband of an impulse-radio receiver.
+
+The track-and-hold carries the design. Its NMOS switch has a half-size dummy, and its PMOS source follower restores its own gain with a small extra device driven from the opposite half, while small replica followers bias the follower's n-well. A res_high_po ladder, 17 preamplifiers, 15 StrongARM latches and a bubble-correcting encoder follow it. The track-and-hold core is drawn and extracted. The other analog blocks are hand-written SPICE, and the encoder is synthesisable SystemVerilog that passes through the sky130_fd_sc_hd flow.
+
+Block diagram
+-------------
+
+::
+
+               CLK ──> clkgen ──┬─ trk, trk_b (switch, dummy) ──────────┐
+                                ├─ lat (latch clock) ───────────────┐   │
+                                └─ enc_clk (CLK inverted) ──────┐   │   │
+    INP,INN ─> tha (switch+dummy, Cs, self-biased PMOS follower, │   │   │
+               replica well bias) ─ OUTP,OUTN ─> 17 x preamp ──> 15 x latch ─ t[15:1] ─> encoder ─> D[3:0]
+    VREFP,VREFN ─> ladder (16 x res_high_po) ─ taps ───┘
+    IBIAS ─> bias (mirrors for tha, preamp tails)
+
+The sample is taken when trk falls, on CLK's falling edge. The latches fire on CLK's rising edge, 2.5 ns later, and the encoder registers their outputs on the next falling edge of CLK. D is valid two cycles after its sample.
+
+Ports
+-----
+
+============  =========  ===================================================  ==========================================
+Port          Direction  Level                                                Function
+============  =========  ===================================================  ==========================================
+VDD, VSS      supply     1.71 to 1.89 V                                       analog supply, also the clock drivers
+INP, INN      input      0.43 V common mode, 0.8 Vpp differential full scale  analog input, DC-coupled
+VREFP, VREFN  input      1.13 V and 0.73 V                                    ladder ends, 50 mV differential per LSB
+IBIAS         input      20 uA into the pin                                   reference current
+CLK           input      200 MHz, 50 % duty                                   sample clock, sampling on the falling edge
+RST_N         input      logic, active low                                    asynchronous reset of the encoder
+D[3:0]        output     logic                                                binary code, valid two cycles after its sample
+============  =========  ===================================================  ==========================================
+
+Operating conditions
+--------------------
+
+=====================================  ==============================================
+Condition                              Range
+=====================================  ==============================================
+Supply                                 1.71 to 1.89 V
+Temperature                            -40 to 85 C
+Input band                             800 to 822 MHz (folds to 0 to 22 MHz)
+Input source                           50 ohm a side
+Input common mode                      0.43 V
+Full scale                             0.8 Vpp differential (0.2 V peak a side)
+Reference ends                         1.13 V and 0.73 V, through 10 ohm or less
+Bias current                           20 uA
+Clock                                  200 MHz, 50 % duty, 50 ps edges through 50 ohm
+Clock jitter for SNDR of 21 dB         at most 15.1 ps rms (model, see below)
+=====================================  ==============================================
+
+The sign-off corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low). The project adds fs (fast PMOS, slow NMOS, 1.8 V, 27 C), where the follower sits lowest against the preamp tails.
+
+Characteristics
+---------------
+
+The table gives every row of the specification and every row of the design's own, with its worst value at each corner. Its figures come from one run of ``.ci/run``, named above the table. Transistor rows simulate the track-and-hold extracted from its layout by Magic (capacitance only) and every other block from its schematic, with estimated wire loads. Rows with samples are fixed-seed mismatch runs at typical, or at the corner named in the row. A stretch row gates nothing. The table is written by ``make datasheet``.
+
+.. include:: datasheet_rows.rst
+
+One row is not met. The preamplifier gain is 1.42 to 1.68 where the specification names 2, and ``preamp_gain_low`` stands in ``signoff/pending`` as out of reach after three recorded attempts (the design failures describe them). The other rows of the preamplifier (threshold error, offset sigma, code error) are met with the lower gain. The track-and-hold misses its 48 dB stretch row at slow and fs.
+
+Model
+-----
+
+The model (``squall/model.py``) gives the figures that a 64-sample transistor run cannot: DNL and INL from mismatch samples, long records, and the clock jitter that the converter tolerates. It takes the held sample as the input through the follower's polynomial at an aperture delay after the sampling edge, adds the kT/C noise and the clock jitter (2 pi fin sigma_t times the slope), compares it with the 15 thresholds made of the ladder taps and each comparator's offset, and encodes the result with the same majority bubble correction, Gray and binary steps as the encoder.
+
+The ``model`` bench fits its parameters at typical from block simulations in the same run: a held record of the track-and-hold behind its comparator array, the trip points of the 15 comparators with the ladder taps, and two .noise runs of the track-and-hold. It then runs the whole converter on transistors and compares the two. The figures below come from the ``model`` bench of the ``.ci/run`` of commit 3fa7a77.
+
+=====================================================  =====================  ============================
+Figure at typical                                      Value                  Source
+=====================================================  =====================  ============================
+SNDR of the model, noise and jitter off                26.11 dB               model
+SNDR of the converter                                  26.14 dB               transistors
+Difference (row ``model_agreement``, at most 1.5 dB)   0.02 dB
+Follower gain, held over input                         0.969                  fit to held samples
+Cubic term of the follower                             -0.056 /V\ :sup:`2`    fit to held samples
+Aperture after CLK's falling edge                      58.9 ps                fit to held samples
+kT/C noise on the hold nodes                           114 uV rms             estimate from .noise
+Follower noise in hold                                 135 uV rms             estimate from .noise
+Noise at the held output                               175 uV rms             estimate from .noise
+Clock jitter for 21 dB at 809.375 MHz                  15.1 ps rms            model with the noise estimate
+Same with ideal quantization alone                     14.4 ps rms            equation
+=====================================================  =====================  ============================
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the kT/C noise is an estimate from .noise. The sampled noise is taken as the noise on the hold nodes in track, integrated from 1 kHz to 100 GHz, passed through the follower's gain, plus the follower's own output noise in hold over the same band. The res_high_po bias resistors of the extra devices give 1.0 % of the follower noise power, and the bench fails if the poly resistors give none. Its power lies 38 dB below that of the quantization noise (14.4 mV rms).
+
+The jitter bound is found by bisection on the SNDR of 1600 records of 64 samples, each with a random starting phase, with the transistor-derived thresholds and follower and the noise estimate included. It lies above the bound for ideal quantization because the follower's gain of 0.969 puts the held tone where the 4-bit quantizer's error is smallest (an ideal quantizer gives 26.1 dB at 0.3875 V peak against 25.7 dB at full scale).
+
+Curves
+------
+
+.. image:: converter_spectrum.png
+
+Output spectrum of the 64 codes of the converter at typical, on transistors, from the ``.ci/run`` of commit 3fa7a77 (``python3 -m squall.plot``).
+
+.. image:: sndr_amplitude.png
+
+SNDR against input amplitude at 809.375 MHz, from the model with the noise estimate, and the converter on transistors at full scale.
+
+.. image:: sndr_frequency.png
+
+SNDR across the input band, from the model. The follower's polynomial and aperture are fitted at 809.375 MHz and taken as the same across the band.
+
+.. image:: sndr_jitter.png
+
+SNDR against rms clock jitter, from the model, with the 21 dB line and both bounds.
+
+.. image:: linearity.png
+
+DNL and INL of the first mismatch sample of the statics bench at typical, from the model fed with that sample's offsets and ladder taps.
+
+.. image:: yield.png
+
+Worst DNL and INL of each of 200 mismatch samples at typical, from the model fed with each sample's transistor offsets and taps (``make yield`` with the statics bench and model of commit ad7b7cd, written up in ``doc/yield.rst``). 99.5 % of the samples lie within both limits, and the one outside has a DNL of 0.67 LSB.
+
+The curves of the model are drawn by ``make curves`` from the parameters that the ``model`` bench of the ``.ci/run`` of commit 3fa7a77 wrote beside its run (``model.json``), and from the first statics sample of the same run.
+
+Layout
+------
+
+.. image:: tha_layout.png
+
+The track-and-hold core is drawn by ``layout/tha.py`` with klayout.db, 50.4 by 109.7 um, with its halves mirrored about the vertical axis. It is clean in the kit's KLayout deck and in Magic, and netgen matches it to ``cells/tha.sp``. ``signoff/tha.toml`` signs it off with the row ``tha_sfdr`` on the extracted cell.
+
+Encoder
+-------
+
+The encoder registers t[15:1] on enc_clk's rising edge (CLK's falling edge), corrects single bubbles with a three-input majority, marks the top set bit, and converts it through Gray code to binary into an output register. RST_N clears both registers. Its Icarus testbench checks every thermometer level, every single bubble and a reset in the middle of a run against a reference model of its own, and its reset test checks that no output is unknown after reset.
+
+``squall/encoder_flow.py`` takes ``rtl/encoder.sv`` through the stock OpenROAD flow for sky130_fd_sc_hd with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty views, a 5 % derate, t[15:1] launched by enc_clk's falling edge 0.15 to 1.25 ns late (the converter measures 0.18 to 0.58 ns over its corners), and D read 2.5 ns after enc_clk's rising edge. The routed block has 0.58 ns of setup slack, 0.45 ns of hold slack and no routing violation.

@@ -16,18 +16,22 @@ The track-and-hold carries the design. Its PMOS source follower restores its own
 
 ## Results
 
-The track-and-hold below is the one drawn in `layout/tha.py` and extracted by Magic (capacitance only), and every other block is its schematic. The figures are those of `.ci/run` on a clean clone of commit 4a95264 (the runs of commits cd7b7db, dfc7ebf and ee46879 gave the same figures), which ran `signoff run signoff/squall.toml` at the sign-off corners typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C, res and cap low), and at the project's own corner fs (fs, 1.8 V, 27 C). Figures with a sample count come from fixed-seed mismatch runs. The verdict was SIGNOFF OPEN: every row that failed is in `signoff/pending`. `signoff run signoff/tha.toml` in the same run ended with SIGNOFF PASS. signoff's table marks these rows "on the schematic", and its notes name every block but tha as simulated from its SPICE netlist.
+The track-and-hold below is the one drawn in `layout/tha.py` and extracted by Magic (capacitance only), and every other block is its schematic. The figures are those of `.ci/run` on a clean clone of commit 3fa7a77, which ran `signoff run signoff/squall.toml` at the sign-off corners typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, res and cap high) and fast (ff, 1.89 V, 85 C, res and cap low), and at the project's own corner fs (fs, 1.8 V, 27 C). Figures with a sample count come from fixed-seed mismatch runs. The verdict was SIGNOFF OPEN, with 39 of 40 rows and the 4 planted faults passed: the one row that failed is in `signoff/pending`. `signoff run signoff/tha.toml` in the same run ended with SIGNOFF PASS. signoff's table marks these rows "on the schematic", and its notes name every block but tha as simulated from its SPICE netlist. The datasheet, `doc/datasheet.rst`, holds every row with its source.
 
 | Row | Limit | typical | slow | fast | fs | Bench |
 |---|---|---|---|---|---|---|
-| SNDR, 809.375 MHz full scale, 64 samples | at least 21 dB (23 dB stretch) | 24.03 dB | 23.57 dB | 24.58 dB | 25.87 dB | converter |
-| Total power, with ladder and clock drivers | at most 9 mW at typical | 5.94 mW | 5.17 mW | 6.70 mW | 5.88 mW | converter |
+| SNDR, 809.375 MHz full scale, 64 samples | at least 21 dB (23 dB stretch) | 26.14 dB | 25.26 dB | 26.03 dB | 25.91 dB | converter |
+| Total power, with ladder and clock drivers | at most 9 mW at typical | 6.01 mW | 5.25 mW | 6.76 mW | 5.95 mW | converter |
 | Track-and-hold SFDR at the held output | at least 40 dB (48 dB stretch) | 52.17 dB | 42.35 dB | 48.10 dB | 45.55 dB | tha |
 | Follower small-signal gain | at least 0.95 | 0.996 | 1.005 | 0.986 | 0.997 | follower |
 | Follower and well bias start-up | at most 2000 ns at slow | | 235 ns | | | startup |
 | Comparator offset sigma, channel 8, 20 samples | at most 8 mV | 5.87 mV | 5.99 mV | 6.14 mV | | statics |
-| DNL and INL from the model | 0.65 and 0.5 LSB | not built | | | | statics |
-| Model SNDR against transistors | within 1.5 dB | not built | | | | model |
+| DNL from the model, worst of 20 samples | at most 0.65 LSB | 0.526 LSB | | | | statics |
+| INL from the model, worst of 20 samples | at most 0.5 LSB | 0.424 LSB | | | | statics |
+| Model SNDR against transistor SNDR | within 1.5 dB | 0.02 dB | | | | model |
+| Encoder bench failures, unknown outputs after reset | none | 0 and 0 | | | | encoder |
+| Encoder setup and hold slack, slow and fast Liberty | at least 0 | 0.58 and 0.45 ns | | | | encoder_flow |
+| Encoder routing violations | none | 0 | | | | encoder_flow |
 
 The design's own rows, from the reviews of its plan and of the first converter:
 
@@ -38,11 +42,13 @@ The design's own rows, from the reviews of its plan and of the first converter:
 | n-well to output difference at the operating point | at most 30 mV | 0.56 mV | 0.44 mV | 0.69 mV | 0.76 mV | follower |
 | Current source Vsd - Vdsat over a full-scale cycle | at least 50 mV | 511 mV | 256 mV | 749 mV | 637 mV | tha |
 | Extra device Vsd - Vdsat over a full-scale cycle | at least 50 mV | 373 mV | 123 mV | 611 mV | 499 mV | tha |
-| Held output movement after the latch edge, with kickback | at most 12.5 mV | 4.02 mV | 3.07 mV | 3.09 mV | 2.23 mV | converter |
-| Largest distance of a held sample from a threshold that its code crosses wrongly | at most 12.5 mV | 5.07 mV | 0 mV | 5.89 mV | 9.37 mV | converter |
+| Held output movement after the latch edge, with kickback | at most 12.5 mV | 4.55 mV | 3.34 mV | 3.39 mV | 2.62 mV | converter |
+| Largest distance of a held sample from a threshold that its code crosses wrongly | at most 12.5 mV | 0 mV | 0.33 mV | 2.57 mV | 3.82 mV | converter |
 | Latency, codes against an ideal quantization of the held samples | exactly 2 cycles | 2 | 2 | 2 | 2 | converter |
-| Last comparator decision before trk rises | at least 0.2 ns | 0.71 ns | 0.48 ns | 0.63 ns | 0.59 ns | converter |
+| Last comparator decision before trk rises | at least 0.2 ns | 0.75 ns | 0.96 ns | 0.64 ns | 0.59 ns | converter |
+| Delay from the latch edge to a thermometer bit, within the encoder's input delays | 0.15 to 1.25 ns | 0.23 to 0.34 ns | 0.32 to 0.58 ns | 0.18 to 0.26 ns | 0.24 to 0.36 ns | converter |
 | Largest comparator threshold error, no mismatch | at most 12.5 mV | 1.59 mV | 4.75 mV | 0.67 mV | 10.03 mV | ladder |
+| DNL and INL from the model, trip points with no mismatch | at most 0.25 LSB | 0.001 and 0.001 | 0.003 and 0.004 | 0.016 and 0.022 | 0.071 and 0.096 | ladder |
 | Ladder LSB | 49 to 51 mV | 49.75 mV | 49.78 mV | 49.72 mV | 49.75 mV | ladder |
 | Preamplifier gain at thresholds 1, 8 and 15 | 1.8 to 2.2 | 1.56 to 1.57, not met | 1.56 to 1.57, not met | 1.42 to 1.45, not met | 1.52 to 1.68, not met | ladder |
 | Hold window, trk fall to trk rise | 3.2 to 4.2 ns | 3.61 ns | 4.08 ns | 3.42 ns | 3.47 ns | clkgen |
@@ -50,11 +56,15 @@ The design's own rows, from the reviews of its plan and of the first converter:
 | n-well to output difference at the end of start-up | at most 30 mV | | 1.26 mV | | | startup |
 | Output common mode less input common mode at the end of start-up | 300 to 700 mV | | 667 mV | | | startup |
 
-One row is not met, and it stands in `signoff/pending`: the preamplifier gain is 1.42 to 1.68 instead of the 2 that the specification names. Larger loads with bleeders reach gain 2, but the preamps then still remember the tracking swing at the latch edge, and narrower inputs or more tail current move the thresholds at fs, as the design failures describe. The SNDR stretch row is met at every corner. The SFDR stretch row is met at typical and fast, and not at slow (42.4 dB) or fs (45.6 dB).
+One row is not met, and it stands in `signoff/pending`: the preamplifier gain is 1.42 to 1.68 instead of the 2 that the specification names. Larger loads with bleeders reach gain 2, but the preamps then still remember the tracking swing at the latch edge, and narrower inputs or more tail current move the thresholds at fs, as the design failures describe. After these three recorded attempts the row is out of reach with this preamplifier. The SNDR stretch row is met at every corner. The SFDR stretch row is met at typical and fast, and not at slow (42.4 dB) or fs (45.6 dB).
+
+The converter deck now starts with CLK high, so that its operating point is solved in track. Started in hold, as in earlier runs, the floating hold nodes began near ground and the extra devices' gate bias recovered through the whole record, which cost 0.04 dB (fs) to 2.1 dB (typical) of SNDR (the design failures give the details). Every converter figure above comes from the corrected deck.
+
+The `make yield` run of 200 mismatch samples at typical (`doc/yield.rst`) gives an offset sigma of 5.82 mV on channel 8 and 5.46 to 6.29 mV over the 15 channels. 99.5 % of the samples meet both DNL and INL, and the one that does not has a DNL of 0.67 LSB.
 
 ![Output spectrum at typical](doc/converter_spectrum.png)
 
-The spectrum above is the typical run's 64 output codes, plotted by `python3 -m squall.plot` (the same script that `make converter` runs). The follower's output common mode is 0.92 V at typical, 1.11 V at slow, 0.75 V at fast and 0.79 V at fs. The pedestal of one half is 8.5 to 16.1 mV and that of the differential output 4.1 to 5.5 mV. trk falls in 53 to 55 ps, and the dummy lags it by 8 to 33 ps.
+The spectrum above is the typical run's 64 output codes from the same `.ci/run`, plotted by `python3 -m squall.plot` (the same script that `make converter` runs). The follower's output common mode is 0.92 V at typical, 1.11 V at slow, 0.75 V at fast and 0.79 V at fs. The pedestal of one half is 8.5 to 16.1 mV and that of the differential output 4.1 to 5.5 mV. trk falls in 53 to 55 ps, and the dummy lags it by 8 to 33 ps.
 
 The crossed corners (`doc/crossed_corners.rst`, rerun with the extracted track-and-hold) meet every binding row but the preamplifier gain (1.40 at ff, 1.71 V, 85 C, and 1.41 at ss, 1.71 V, -40 C with res and cap low). SFDR is at least 43.4 dB (ss, 1.71 V, 85 C), the loop gain at most 0.095 and the extra device headroom at least 122 mV. The largest threshold error there is 10.0 mV, at fs.
 
@@ -81,7 +91,7 @@ The outputs cross the axis on met2 to the plates of the other half. Every port a
 
 The schematic no longer carries estimated wire loads. The 40 fF estimate of the wire along the preamp array sits on each output one level up, in `cells/flash.sp`, `cells/tha_load.sp` and the ladder bench. The 40 fF estimates of the follower n-well junctions are replaced by what Magic extracts. Magic extracts 329 fF of wiring capacitance in the cell (`tha.wiring_fF` of `signoff run signoff/tha.toml` in the same `.ci/run`). The largest parts are 25 fF on each hold node, 19 fF on each well, 18 fF from each extra device gate to the opposite output (beside the 326 fF coupling capacitor), 15 fF from each output to vss and 7 fF from each hold node to its input.
 
-The table below sets each row that the track-and-hold moves on the schematic beside the same row on the extracted cell, both at commit 4a95264. The schematic figures come from `make schematic-figures`, which runs every bench with `signoff sim ... --schematic` and exits 1 while a row is missed (the preamplifier gain). The extracted ones come from `.ci/run`. Rows that the track-and-hold does not move (the ladder, thresholds, clocks and preamplifier gain) change by less than 0.2 mV, 0.01 ns or 0.002.
+The table below sets each row that the track-and-hold moves on the schematic beside the same row on the extracted cell, both at commit 4a95264. The schematic figures come from `make schematic-figures`, which runs every bench with `signoff sim ... --schematic` and exits 1 while a row is missed (the preamplifier gain). The extracted ones come from `.ci/run`. Rows that the track-and-hold does not move (the ladder, thresholds, clocks and preamplifier gain) change by less than 0.2 mV, 0.01 ns or 0.002. The converter rows of this table come from the converter deck as it was then, with its operating point solved in hold, so they differ from the figures above. The comparison between schematic and extracted cell was not rerun with the corrected deck.
 
 | Row | typical | slow | fast | fs |
 |---|---|---|---|---|
@@ -134,7 +144,7 @@ The whole of `.ci/run` took 14 minutes 9 seconds of wall time and 70.6 minutes o
 
 The cells are hand-written SPICE in `cells/`, one block a file, with `cells/flash.sp` as the top level. The track-and-hold is also drawn: `layout/tha.py` writes its GDS, and `make all` builds it beside the encoder. The encoder is SystemVerilog in `rtl/` and runs inside ngspice through d_cosim and Verilator. The benches are plain ngspice decks in `benches/`, and the measurement code is the Python package `squall/`.
 
-You need the machine's ngspice 45, Verilator, Magic, netgen, KLayout with its Python module, SKY130A under `$PDK_ROOT` and the sign-off tool `signoff`. The project needs `signoff`: it runs every bench at the typical, slow and fast corners and at the project's fs corner, with mismatch where matching matters, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the machine's ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout with its Python module, OpenROAD with its flow scripts under `$FLOW_HOME`, SKY130A under `$PDK_ROOT` and the sign-off tool `signoff`. The project needs `signoff`: it runs every bench at the typical, slow and fast corners and at the project's fs corner, with mismatch where matching matters, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine two commands do the set-up and the work. This one builds the encoder, draws the track-and-hold, runs the converter at typical, prints its SNDR and writes a spectrum to `build/converter_spectrum.png`:
 
@@ -156,7 +166,15 @@ make test
 python3 -m squall.compare build/signoff/squall-schematic/spec/values.csv build/signoff/squall/spec/values.csv
 ```
 
-Two longer runs are make targets outside CI, and each writes its table under `doc/`. `make crossed` runs the follower, tha, ladder and clkgen benches at the crossings of process, supply, temperature and passive corners that the sign-off corners leave out (`benches/crossed.toml`), and `make sweep-trk` sweeps the trk fall time and the dummy switch width at slow. Set `JOBS` to the number of cores that they may use.
+Three longer runs are make targets outside CI, and each writes its results under `doc/`. `make crossed` runs the follower, tha, ladder and clkgen benches at the crossings of process, supply, temperature and passive corners that the sign-off corners leave out (`benches/crossed.toml`), `make sweep-trk` sweeps the trk fall time and the dummy switch width at slow, and `make yield` runs 200 mismatch samples of statics at typical into `doc/yield.rst` and `doc/yield.png`. Set `JOBS` to the number of cores that they may use.
+
+After `make signoff`, `make datasheet RUN="..."` writes the datasheet's table of rows (`doc/datasheet_rows.rst`) from that run's values and draws the model's curves into `doc/`. `make encoder-bench` and `make encoder-flow` run the encoder's Icarus bench and its sky130hd flow alone.
+
+### The model
+
+`squall/model.py` is a Python model of the converter's errors and noise. The held sample is the input through the follower's polynomial at an aperture delay after the sampling edge, plus kT/C noise and clock jitter, compared with 15 thresholds made of the ladder taps and each comparator's offset, and encoded with the encoder's bubble correction. The `model` bench fits it at typical from block simulations in its own run (the held output of the track-and-hold behind its comparator array, the comparators' trip points and ladder taps, and .noise of the track-and-hold), runs the converter on transistors in the same run, and prints both SNDR figures and their difference. `statics` feeds each mismatch sample's offsets and taps to the model's static part for DNL and INL, and the ladder bench feeds it the trip points with no mismatch.
+
+The kT/C noise is an estimate from .noise, because ngspice has no periodic noise analysis: 175 uV rms at the held output at typical. From the model, with the converter's own errors and that noise estimate, SNDR at 809.375 MHz falls to 21 dB at 15.1 ps rms of clock jitter. Ideal quantization alone gives 14.4 ps. Both figures come from the `model` bench of the `.ci/run` of commit 3fa7a77, where the model gave 26.11 dB against the converter's 26.14 dB at typical.
 
 ## Documents
 
@@ -165,3 +183,5 @@ Two longer runs are make targets outside CI, and each writes its table under `do
 - `doc/failures.rst`: the design failures met, with cause and fix.
 - `doc/crossed_corners.rst`: the rows at the crossed corners, written by `make crossed`.
 - `doc/sweep_trk.rst`: pedestal and SFDR against the trk fall time and the dummy width, written by `make sweep-trk`.
+- `doc/datasheet.rst`: the datasheet, with every row, the model's figures and the main curves.
+- `doc/yield.rst`: offset sigma and the DNL and INL yield of 200 mismatch samples, written by `make yield`.
