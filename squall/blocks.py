@@ -96,9 +96,6 @@ def run_ngspice(deck_text, folder, name):
     log_path = folder / f"{name}.log"
     log_path.write_text(done.stdout)
     errors = find_errors(done.stdout)
-    errors += [line for line in done.stdout.splitlines()
-               if re.search(r"no such command|unable to open|undefined parameter|is not a valid|failed!|"
-                            r"no such vector|internal error", line, re.I)]
     if errors:
         raise SimulationError(f"{name}: ngspice: " + "; ".join(errors[:3]))
     if done.returncode:

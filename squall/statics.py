@@ -118,9 +118,13 @@ def decide(levels, vdd):
     return decisions
 
 
+# messages of ngspice that void a run without the word error at the start of the line
+FAILURES = re.compile(r"aborted|Timestep too small|no such command|unable to open|undefined parameter|is not a valid|"
+                      r"failed!|no such vector|internal error", re.I)
+
+
 def find_errors(text):
-    return [line for line in text.splitlines()
-            if re.match(r"\s*(error|fatal)\b", line, re.I) or "aborted" in line or "Timestep too small" in line]
+    return [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or FAILURES.search(line)]
 
 
 def supply_and_ladder(header, netlist, title):

@@ -330,3 +330,14 @@ def test_main_fails_outside_signoff(stand_in, capsys):
     stand_in.delenv("SIGNOFF_HEADER")
     assert statics.main() == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line", ["Internal Error: incomplete CKTunsetup()", "vin: no such vector", "tran simulation(s) aborted",
+                                  "Error: unable to open file", "  Error on line 3", "doAnalyses: TRAN:  Timestep too small"])
+def test_find_errors_catches_the_messages_that_void_a_run(line):
+    print(f"checking {line!r}")
+    assert statics.find_errors(f"Circuit: test\n{line}\nNote: done\n") == [line]
+
+
+def test_find_errors_passes_a_clean_log():
+    assert statics.find_errors("Circuit: test\nNote: Starting dynamic gmin stepping\nNo. of Data Rows : 12\n") == []
