@@ -113,20 +113,23 @@ Each output carries about 33 fF of extracted wiring to the supplies, the bias an
 
 ### Run times
 
-The times below were measured on an 8-core machine with 2.0 GHz Xeon cores, the slower of the machines of the project's kind. Each bench's CPU time is that of its ngspice runs inside the same `.ci/run` of commit dfc7ebf, read from the operating system while it ran. Nothing else ran beside it. The last column is the largest time of that bench over four such runs of commits 4a95264, cd7b7db, dfc7ebf and ee46879, which differ by up to a quarter with the same figures.
+The times below were measured on an 8-core machine with 2.0 GHz Xeon cores, the slower of the machines of the project's kind, in the `.ci/run` of commit f0ff421 on a clean clone, which gave the same figures as that of commit 3fa7a77. Each bench's CPU time is that of every process that ran in its run folder (ngspice, and OpenROAD and Yosys for the encoder flow), read from the operating system once every half second while it ran. Nothing else ran beside it. Earlier runs of the same benches differed by up to a quarter with the same figures.
 
-| Bench | time-out | typical | slow | fast | fs | largest of four runs |
-|---|---|---|---|---|---|---|
-| converter | 40 min | 152 s | 157 s | 160 s | 145 s | 179 s |
-| tha | 80 min | 305 s | 319 s | 291 s | 292 s | 399 s |
-| tha, in `signoff/tha.toml` | 80 min | 318 s | 324 s | 303 s | | 393 s |
-| startup | 75 min | | 289 s | | | 355 s |
-| follower (with the two faults' reruns) | 30 min | 24 s | 34 s | 30 s | 26 s | 46 s |
-| ladder | 30 min | 16 s | 18 s | 22 s | 15 s | 28 s |
-| clkgen | 30 min | 34 s | 34 s | 37 s | 32 s | 43 s |
-| statics, one sample | 5 min | 8 to 16 s | 9 to 14 s | 10 to 14 s | | 17 s |
+| Bench | time-out | typical | slow | fast | fs |
+|---|---|---|---|---|---|
+| converter | 40 min | 191 s | 197 s | 192 s | 177 s |
+| tha | 80 min | 395 s | 407 s | 371 s | 382 s |
+| tha, in `signoff/tha.toml` | 80 min | 387 s | 395 s | 369 s | |
+| startup | 75 min | | 385 s | | |
+| model (the converter and the block runs, without the model's own Python) | 90 min | 391 s | | | |
+| follower | 30 min | 12 s | 15 s | 16 s | 11 s |
+| ladder | 30 min | 23 s | 27 s | 29 s | 23 s |
+| clkgen | 30 min | 44 s | 45 s | 43 s | 47 s |
+| statics, one sample | 5 min | 16 s | 16 s | 14 s | |
+| encoder flow | 40 min | 150 s | | | |
+| encoder bench | 2 min | 3 s | | | |
 
-The whole of `.ci/run` took 14 minutes 9 seconds of wall time and 70.6 minutes of CPU (`/usr/bin/time`). Over the four runs the longest wall time was 16 minutes 33 seconds and the most CPU 82.9 minutes. The extracted track-and-hold makes the benches around it about 20 % slower than on the schematic, and `signoff/tha.toml` runs the tha bench at three corners after `signoff/squall.toml`. On the same machine, `.ci/run` on commit 5773e98, before the benches were made cheaper, took 209 minutes of CPU, with other simulations beside it, and its converter runs and its start-up run timed out. Each bench's time-out is at least four times its largest CPU time on a machine 2.5 times slower.
+The planted faults reran the follower at four corners twice (50 and 47 s) and the ladder at four corners (99 s). The Python of the post scripts and of the model's jitter search took 113 s in all. The whole of `.ci/run` took 21 minutes 17 seconds of wall time and 101.6 minutes of CPU (`/usr/bin/time`), and the run of commit 3fa7a77 took 18 minutes 39 seconds and 91.4 minutes. Each bench's time-out is at least four times its CPU time on a machine 2.5 times slower.
 
 ## Ports
 
