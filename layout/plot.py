@@ -14,7 +14,7 @@ SHOWN = [
 ]
 
 
-def main(gds, png, width=420):
+def main(gds, png, height=900):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -32,7 +32,7 @@ def main(gds, png, width=420):
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    height = int(width * box.height() / box.width())
+    width = int(height * box.width() / box.height())
     view.save_image(png, width, height)
     print(f"wrote {png}")
 
