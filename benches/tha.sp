@@ -59,7 +59,11 @@ xshadow_extn shadow_outn shadow_gaten shadow_vdd shadow_vdd sky130_fd_pr__pfet_0
 
 .control
 * run two cycles, then record 64 samples
-tran 10p 335n 0 50p
+let samples = 64
+let period = @vclk[pulse][6]
+let read_delay = 2.3e-9
+let stop_time = @vclk[pulse][2] + (samples + 2.5)*period
+tran 10p $&stop_time 0 50p
 let half = v(vdd_tha)[0]/2
 let full_scale_dc = vecmax(v(tonep))
 set half_level = $&half
@@ -70,10 +74,15 @@ if first_edge > 0
   let first_sample_ns = 1e9*first_edge
   echo "first_sample_ns = $&first_sample_ns"
 end
-echo "period_ns = 5"
-echo "samples = 64"
-echo "tone_hz = 809.375e6"
-echo "read_delay_ns = 2.3"
+
+* describe the tone and the record from their sources
+let tone_hz = @vtonep[sin][2]
+let period_ns = 1e9*period
+let read_delay_ns = 1e9*read_delay
+print tone_hz
+print period_ns
+print samples
+print read_delay_ns
 set wr_singlescale
 set wr_vecnames
 wrdata held.txt v(outp) v(outn)
@@ -101,9 +110,9 @@ if first_edge < 0
   let k = 8
 end
 while k < 8
-  let t_early = first_edge + k*5e-9 + 0.5e-9
-  let t_late = first_edge + k*5e-9 + 1e-9
-  let t_end = first_edge + k*5e-9 + 3.2e-9
+  let t_early = first_edge + k*period + 0.5e-9
+  let t_late = first_edge + k*period + 1e-9
+  let t_end = first_edge + k*period + 3.2e-9
   meas tran v_early find held at=$&t_early
   meas tran v_late find held at=$&t_late
   meas tran v_end find held at=$&t_end
@@ -123,13 +132,18 @@ end
 * Each output steps from late in track to the read instant at the third sampling
 * edge. With the input at the common mode, pedestal_mv is the larger step of the two
 * halves. At full scale, pedestal_diff_mv is the step of the differential output.
-alter @vtonep[sin] = [ 0 0 809.375meg 0 0 0 ]
-alter @vtonen[sin] = [ 0 0 809.375meg 0 0 0 ]
+* Only the amplitude is changed, so each source keeps its own frequency and phase.
+let dc_p = @vtonep[sin]
+let dc_n = @vtonen[sin]
+let dc_p[1] = 0
+let dc_n[1] = 0
+alter @vtonep[sin] = dc_p
+alter @vtonen[sin] = dc_n
 tran 10p 16n 0 50p
 let edge = -1
 meas tran edge when v(trk)=$half_level fall=3
 let t_before = edge - 0.2e-9
-let t_after = edge + 2.3e-9
+let t_after = edge + read_delay
 meas tran p_before find v(outp) at=$&t_before
 meas tran p_after find v(outp) at=$&t_after
 meas tran n_before find v(outn) at=$&t_before
@@ -141,13 +155,17 @@ if edge > 0
   echo "pedestal_mv = $&pedestal_mv"
 end
 
-alter @vtonep[sin] = [ $full_scale_level 0 809.375meg 0 0 0 ]
-alter @vtonen[sin] = [ -$full_scale_level 0 809.375meg 0 0 0 ]
+let dc_p = @vtonep[sin]
+let dc_n = @vtonen[sin]
+let dc_p[0] = $full_scale_level
+let dc_n[0] = -$full_scale_level
+alter @vtonep[sin] = dc_p
+alter @vtonen[sin] = dc_n
 tran 10p 16n 0 50p
 let edge = -1
 meas tran edge when v(trk)=$half_level fall=3
 let t_before = edge - 0.2e-9
-let t_after = edge + 2.3e-9
+let t_after = edge + read_delay
 let held_dc = v(outp) - v(outn)
 meas tran d_before find held_dc at=$&t_before
 meas tran d_after find held_dc at=$&t_after

@@ -67,3 +67,13 @@ def test_copies_take_their_terminals_from_unity_sources(bench):
         print(f"checking the terminals of {copy}")
         nodes, _, _ = copies[copy]
         assert len(nodes) == 4 and all(node in sources for node in nodes), f"{copy} has a terminal on the circuit"
+
+
+@pytest.mark.parametrize("deck", ["tha.sp", "converter.sp"])
+def test_decks_take_the_tone_and_period_from_their_sources(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    print(f"checking {deck}")
+    assert re.search(r"^let tone_hz = @v\w+\[sin\]\[2\]$", text, re.M)
+    assert re.search(r"^let period_ns = 1e9\*", text, re.M)
+    assert not re.search(r'^echo "(tone_hz|period_ns) = [0-9]', text, re.M)
+    assert not re.search(r"^alter @v\w+\[sin\] = \[", text, re.M), "an alter restates the tone"
