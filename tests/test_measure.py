@@ -225,13 +225,17 @@ def write_run_log(folder, **figures):
     (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
 
 
-def tha_run(folder, signal_bin=BIN, **extra):
-    """A held staircase of a full-scale tone and a 40 dB spur at bin 7, as the tha deck writes it."""
+def tha_run(folder, signal_bin=BIN, even=0.0, **extra):
+    """A held staircase of a full-scale tone and a 40 dB spur at bin 7, as the tha deck writes it.
+
+    even adds a second harmonic of that amplitude to both halves alike.
+    """
     period, first, delay = 5.0, 10.0, 2.3
     time = np.arange(0, (first + 70 * period) * 1e-9, 0.05e-9)
     index = np.clip(np.floor((time * 1e9 - first) / period), 0, N - 1).astype(int)
     held = tone(0.4, signal_bin)[index] + tone(0.004, 7)[index]
-    data = np.column_stack([time, 1.1 + held / 2, 1.1 - held / 2])
+    common = tone(even, 2 * signal_bin)[index]
+    data = np.column_stack([time, 1.1 + held / 2 + common, 1.1 - held / 2 + common])
     np.savetxt(folder / "held.txt", data, header="time v(outp) v(outn)", comments="")
     figures = dict(first_sample_ns=first, period_ns=period, samples=N, read_delay_ns=delay,
                    tone_hz=(4 * N + signal_bin) / (N * period * 1e-9))
@@ -242,6 +246,13 @@ def tha_run(folder, signal_bin=BIN, **extra):
 @pytest.mark.parametrize("signal_bin", [BIN, 11])
 def test_tha_post_finds_the_sfdr_of_held_samples(tmp_path, signal_bin):
     tha_run(tmp_path, signal_bin)
+    results = post.tha(tmp_path, read_figures(tmp_path / "run.log"))
+    assert results["sfdr_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_tha_post_reads_the_difference_of_the_halves(tmp_path):
+    # each half alone carries its second harmonic 20 dB below the tone
+    tha_run(tmp_path, even=0.02)
     results = post.tha(tmp_path, read_figures(tmp_path / "run.log"))
     assert results["sfdr_db"] == pytest.approx(40.0, abs=0.01)
 
@@ -276,6 +287,17 @@ def test_signal_bin_refuses_a_tone_that_is_not_coherent_or_lands_on_dc_or_nyquis
         post.signal_bin({"tone_hz": tone_hz, "period_ns": 5.0, "samples": 64})
 
 
+@pytest.mark.parametrize("offset_cycles, coherent", [(0.0008, True), (-0.0008, True), (0.0012, False), (-0.0012, False)])
+def test_signal_bin_holds_coherence_to_a_thousandth_of_a_cycle(offset_cycles, coherent):
+    # 259 cycles of 809.375 MHz in 64 samples of 5 ns
+    figures = {"tone_hz": (259 + offset_cycles) / 320e-9, "period_ns": 5.0, "samples": 64}
+    if coherent:
+        assert post.signal_bin(figures) == 3
+    else:
+        with pytest.raises(MeasurementError, match="not a whole number"):
+            post.signal_bin(figures)
+
+
 @pytest.mark.parametrize("figures", [{"period_ns": 5.0, "samples": 64}, {"tone_hz": 809.375e6, "period_ns": 5.0, "samples": 63.5}])
 def test_signal_bin_refuses_a_missing_tone_or_a_broken_record(figures):
     with pytest.raises(MeasurementError):
@@ -298,6 +320,14 @@ def test_match_latency_finds_each_lag(lag):
 def test_match_latency_refuses_codes_that_follow_no_lag(output):
     ideal = np.clip(np.floor(tone(0.4, BIN, 0.2) / 0.05 + 8), 0, 15).astype(int)
     with pytest.raises(MeasurementError):
+        post.match_latency(ideal, output)
+
+
+def test_match_latency_refuses_a_tie_between_two_lags():
+    # codes of period two match equally at lags 1 and 3, and not at all at 0, 2 and 4
+    ideal = np.tile([3, 12], 32)
+    output = np.concatenate([[-1], np.tile([3, 12], 35)])
+    with pytest.raises(MeasurementError, match="no single lag"):
         post.match_latency(ideal, output)
 
 
