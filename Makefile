@@ -13,7 +13,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONVERTER_RUN := $(BUILD)/signoff/squall.sim.converter/spec/converter/typical
 
-.PHONY: all encoder gds layout-picture test converter signoff schematic-figures crossed sweep-trk yield clean
+.PHONY: all encoder gds layout-picture test converter signoff schematic-figures crossed sweep-trk yield tha-mismatch clean
 
 
 all: encoder gds
@@ -79,6 +79,15 @@ yield: encoder gds $(BUILD)/python.stamp
 	-signoff sim signoff/squall.toml statics --corner typical --samples 200 -j $(JOBS) --out $(YIELD_DIR)
 	$(PYTHON) -m squall.yield_report $(YIELD_DIR)/spec/statics $(ROOT)/doc/yield.rst $(ROOT)/doc/yield.png \
 		"signoff sim signoff/squall.toml statics --corner typical --samples 200"
+
+# Run 20 mismatch samples of the short track-and-hold bench at slow into doc/tha_mismatch.rst
+# A sample below the row makes signoff sim exit 1, and the report still lists it.
+THA_MISMATCH_DIR := $(BUILD)/signoff/tha_mismatch
+THA_SAMPLES ?= 20
+tha-mismatch: gds $(BUILD)/python.stamp
+	-signoff sim signoff/squall.toml tha_mismatch --corner slow --samples $(THA_SAMPLES) -j $(JOBS) --out $(THA_MISMATCH_DIR)
+	$(PYTHON) -m squall.tha_mismatch $(THA_MISMATCH_DIR)/spec/tha_mismatch $(ROOT)/doc/tha_mismatch.rst \
+		"signoff sim signoff/squall.toml tha_mismatch --corner slow --samples $(THA_SAMPLES)"
 
 # Run each block's shortest bench at the crossed corners into doc/crossed_corners.rst
 crossed: gds $(BUILD)/python.stamp

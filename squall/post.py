@@ -295,7 +295,7 @@ def startup(folder, figures):
     }
 
 
-BENCHES = {"converter": converter, "tha": tha, "startup": startup, "ladder": ladder}
+BENCHES = {"converter": converter, "tha": tha, "tha_mismatch": tha, "startup": startup, "ladder": ladder}
 
 
 def main(argv=None):

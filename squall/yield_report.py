@@ -12,20 +12,22 @@ DNL_LIMIT = 0.65
 INL_LIMIT = 0.5
 OFFSET_LIMIT_MV = 8.0
 CHANNELS = range(1, 16)
+STATICS_FIGURES = ["dnl_lsb", "inl_lsb"] + [f"offset_mv_{k}" for k in CHANNELS]
 
 
-def read_samples(folder):
-    """Figures of each sample folder, and the samples that printed no usable figures."""
+def read_samples(folder, names=STATICS_FIGURES, logs=("command.log",)):
+    """Figures of each sample folder, read from its logs in turn, and the samples that printed no usable figures."""
     folder = Path(folder)
     runs = sorted(folder.glob("*_sample_*"), key=lambda path: int(re.search(r"_sample_(\d+)$", path.name)[1]))
     if not runs:
         raise MeasurementError(f"{folder}: no sample folders")
     samples, failures = {}, {}
-    names = ["dnl_lsb", "inl_lsb"] + [f"offset_mv_{k}" for k in CHANNELS]
     for run in runs:
         number = int(run.name.rsplit("_", 1)[1])
         try:
-            figures = read_figures(run / "command.log")
+            figures = {}
+            for log in logs:
+                figures.update(read_figures(run / log))
         except MeasurementError as error:
             failures[number] = str(error)
             continue
@@ -58,12 +60,15 @@ def summarize(samples):
     }
 
 
-def table(rows):
-    """A simple reStructuredText table of two columns."""
-    width = max(len(label) for label, _ in rows)
-    value_width = max(len(value) for _, value in rows)
-    rule = "=" * width + "  " + "=" * value_width
-    return [rule, "Figure".ljust(width) + "  Value", rule, *(label.ljust(width) + "  " + value for label, value in rows), rule]
+def table(rows, header=("Figure", "Value")):
+    """A simple reStructuredText table, each column as wide as its widest entry."""
+    widths = [max(len(entry) for entry in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(entries):
+        return "  ".join(entry.ljust(width) for entry, width in zip(entries, widths)).rstrip()
+
+    return [rule, line(header), rule, *(line(row) for row in rows), rule]
 
 
 def report(summary, samples, failures, command, picture):

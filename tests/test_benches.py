@@ -69,7 +69,7 @@ def test_copies_take_their_terminals_from_unity_sources(bench):
         assert len(nodes) == 4 and all(node in sources for node in nodes), f"{copy} has a terminal on the circuit"
 
 
-@pytest.mark.parametrize("deck", ["tha.sp", "converter.sp"])
+@pytest.mark.parametrize("deck", ["tha.sp", "tha_mismatch.sp", "converter.sp"])
 def test_decks_take_the_tone_and_period_from_their_sources(deck):
     text = (ROOT / "benches" / deck).read_text()
     print(f"checking {deck}")
