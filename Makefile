@@ -13,7 +13,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONVERTER_RUN := $(BUILD)/signoff/squall.sim.converter/spec/converter/typical
 
-.PHONY: all encoder gds layout-picture test converter signoff schematic-figures crossed sweep-trk yield tha-mismatch clean
+.PHONY: all encoder gds layout-picture test converter signoff schematic-figures crossed sweep-trk yield tha-mismatch wiring clean
 
 
 all: encoder gds
@@ -88,6 +88,11 @@ tha-mismatch: gds $(BUILD)/python.stamp
 	-signoff sim signoff/squall.toml tha_mismatch --corner slow --samples $(THA_SAMPLES) -j $(JOBS) --out $(THA_MISMATCH_DIR)
 	$(PYTHON) -m squall.tha_mismatch $(THA_MISMATCH_DIR)/spec/tha_mismatch $(ROOT)/doc/tha_mismatch.rst \
 		"signoff sim signoff/squall.toml tha_mismatch --corner slow --samples $(THA_SAMPLES)"
+
+# Extract the track-and-hold and give its wiring without the MIM plates, and the dummies' second diffusion
+wiring: gds $(BUILD)/python.stamp
+	signoff extract signoff/tha.toml tha
+	$(PYTHON) -m squall.wiring $(BUILD)/extracted/tha.spice
 
 # Run each block's shortest bench at the crossed corners into doc/crossed_corners.rst
 crossed: gds $(BUILD)/python.stamp
