@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of squall-sampler was reviewed before design work began, by reviewers who had no part in it and had only the specification and the plan. Each finding below was shown on a concrete case. A second reading of the plan added cases 11 to 13. The revisions made during the first transistor-level cut (ladder moved to 0.70 to 1.10 V, 300 fF hold capacitors, neutralization capacitors, the coupling and bias of the extra device, the inverted encoder clock, larger preamp pairs) were reviewed in the same way, which added cases 14 and 15. A review of the first whole converter, and its runs at the crossed corners of the supply, temperature and passive ranges, added cases 16 to 26. The table gives each failing case, its severity, the fix that went into the design and the run or test that covers it. "Open" means that the covering run is not built yet, and the item stands in ``signoff/pending``.
+The plan of squall-sampler was reviewed before design work began, by reviewers who had no part in it and had only the specification and the plan. Each finding below was shown on a concrete case. A second reading of the plan added cases 11 to 13. The revisions made during the first transistor-level cut (ladder moved to 0.70 to 1.10 V, 300 fF hold capacitors, neutralization capacitors, the coupling and bias of the extra device, the inverted encoder clock, larger preamp pairs) were reviewed in the same way, which added cases 14 and 15. A review of the first whole converter, and its runs at the crossed corners of the supply, temperature and passive ranges, added cases 16 to 26. A review of the drawn track-and-hold and of the measurement code's tests added cases 27 to 32. The table gives each failing case, its severity, the fix that went into the design and the run or test that covers it. "Open" means that the covering run is not built yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,33 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - major
      - The tha bench prints its smallest Vsd - Vdsat over a full-scale cycle, and a project row holds it at 50 mV or more.
      - ``tha`` at every corner (row ext_headroom). Run.
+   * - 27
+     - The held output cancels each half's second harmonic (about -24.7 dBc alone at slow) only while the halves match, and no run drew mismatch for the track-and-hold. Every finger of the extracted cell is a device of its own with its own draw.
+     - major
+     - The short ``tha_mismatch`` bench holds 20 samples of an 810 MHz tone on the extracted cell, with one cycle of warm-up and no pedestal runs. Its folded tone (10 MHz) sits beside that of the tha bench (9.375 MHz), so its nominal SFDR at slow is within 0.2 dB of the tha bench's. A project row holds SFDR at 40 dB in each of 4 mismatch samples at slow, which is what the CI budget allows. ``make tha-mismatch`` runs 20 samples into ``doc/tha_mismatch.rst``.
+     - ``tha_mismatch`` at slow (row tha_sfdr_mismatch, 4 samples); ``make tha-mismatch``; unit tests of the report. Run.
+   * - 28
+     - The tha bench printed its tone, period and record length as typed constants, and its pedestal runs restated the tone, so a changed source would have been analysed at the old bin.
+     - minor
+     - The deck reads the tone from its source and the period from the clock, derives the run's length from the record length, and changes only the amplitude of each source for the pedestal runs.
+     - ``tha`` at every corner, with the same figures as before for the 809.375 MHz tone; ``tha_mismatch`` reads its own sources in the same way. Run.
+   * - 29
+     - The tha post script still passed its tests when it read outp alone instead of outp - outn, because the test halves carried no even harmonic.
+     - minor
+     - A test gives both halves an equal second harmonic 20 dB below the tone, which only the difference cancels, and expects the SFDR of the difference.
+     - Unit test ``test_tha_post_reads_the_difference_of_the_halves``. Run.
+   * - 30
+     - The latency match still passed its tests when a tie between the two best lags was let through.
+     - minor
+     - A test gives codes that match equally at lags 1 and 3 and expects the match to refuse them.
+     - Unit test ``test_match_latency_refuses_a_tie_between_two_lags``. Run.
+   * - 31
+     - The coherence tolerance of the signal bin (a thousandth of a cycle over the record) could be made ten times wider or narrower with no test failing.
+     - minor
+     - Tests put the tone 0.0008 cycles off coherence, which must pass, and 0.0012 cycles off, which must fail, on both sides.
+     - Unit test ``test_signal_bin_holds_coherence_to_a_thousandth_of_a_cycle``. Run.
+   * - 32
+     - The README's wiring figure (329 fF) counted Magic's met4 over met3 capacitance inside every MIM unit, which the kit's MIM model already holds, and did not say that the extracted netlist gives one finger of each dummy switch the whole hold node's diffusion again.
+     - minor
+     - ``make wiring`` extracts the cell and takes the plates out with ``python3 -m squall.wiring``, which also gives the duplicated diffusion of each dummy as junction capacitance. The README states both parts and the corrected figure.
+     - ``make wiring``; unit tests on a small extracted netlist in ``tests/cases``. Run.

@@ -62,6 +62,8 @@ The converter deck now starts with CLK high, so that its operating point is solv
 
 The `make yield` run of 200 mismatch samples at typical (`doc/yield.rst`) gives an offset sigma of 5.82 mV on channel 8 and 5.46 to 6.29 mV over the 15 channels. 99.5 % of the samples meet both DNL and INL, and the one that does not has a DNL of 0.67 LSB.
 
+The row tha_sfdr_mismatch was added after that run. It holds the track-and-hold SFDR at 40 dB or more in each of 4 fixed-seed mismatch samples at slow, on the extracted cell, in which every finger is a device with its own draw. The held output cancels the second harmonic of each half (-24.5 dBc alone at slow) only while the halves match. The short bench `benches/tha_mismatch.sp` holds 20 samples of an 810 MHz tone after one cycle of warm-up and runs no pedestal steps. Its tone folds to 10 MHz, beside the 9.375 MHz of the tha bench, and its nominal SFDR at slow is 42.16 dB against the tha bench's 42.35 dB. A tone that folds higher gives less, because each held sample keeps a little of the one before it: 818.75 MHz in 32 samples, folding to 18.75 MHz, gave 40.49 dB. `make tha-mismatch` runs 20 samples into `doc/tha_mismatch.rst`.
+
 ![Output spectrum at typical](doc/converter_spectrum.png)
 
 The spectrum above is the typical run's 64 output codes from the same `.ci/run`, plotted by `python3 -m squall.plot` (the same script that `make converter` runs). The follower's output common mode is 0.92 V at typical, 1.11 V at slow, 0.75 V at fast and 0.79 V at fs. The pedestal of one half is 8.5 to 16.1 mV and that of the differential output 4.1 to 5.5 mV. trk falls in 53 to 55 ps, and the dummy lags it by 8 to 33 ps.
@@ -89,7 +91,9 @@ The outputs cross the axis on met2 to the plates of the other half. Every port a
 
 `signoff/tha.toml` signs the cell off. The kit's KLayout deck and Magic find no DRC error, netgen matches it to `cells/tha.sp`, and the tha bench runs on the extracted netlist at typical, slow and fast, with SFDR of 52.17, 42.35 and 48.10 dB. Its planted fault leaves the dummy gates unconnected, and LVS fails on it. `signoff/squall.toml` gives tha its layout, so every bench there runs the extracted track-and-hold. The planted faults of the follower change `cells/tha.sp` and `layout/tha.py` together, and `make gds` redraws the cell in the faulted copy.
 
-The schematic no longer carries estimated wire loads. The 40 fF estimate of the wire along the preamp array sits on each output one level up, in `cells/flash.sp`, `cells/tha_load.sp` and the ladder bench. The 40 fF estimates of the follower n-well junctions are replaced by what Magic extracts. Magic extracts 329 fF of wiring capacitance in the cell (`tha.wiring_fF` of `signoff run signoff/tha.toml` in the same `.ci/run`). The largest parts are 25 fF on each hold node, 19 fF on each well, 18 fF from each extra device gate to the opposite output (beside the 326 fF coupling capacitor), 15 fF from each output to vss and 7 fF from each hold node to its input.
+The schematic no longer carries estimated wire loads. The 40 fF estimate of the wire along the preamp array sits on each output one level up, in `cells/flash.sp`, `cells/tha_load.sp` and the ladder bench. The 40 fF estimates of the follower n-well junctions are replaced by what Magic extracts. Magic extracts 329 fF of wiring capacitance in the cell (`tha.wiring_fF` of `signoff run signoff/tha.toml` in the same `.ci/run`), but not all of it is wiring. Magic counts the met4 plate over the met3 plate inside every MIM unit (4.2 fF for a 6 um unit), which the kit's MIM model already holds: 77.6 fF in all, of which 16.8 fF is on each hold node and 17.9 fF between each extra device gate and the opposite output. Without the plates the wiring is 251.9 fF. Its largest parts are 46 fF from vdd to vss, 19 fF on each well, 15 to 16 fF from each output to vss, 12 fF from vbp to vdd, 8.3 fF from each hold node to vss and 7.3 fF from each hold node to its input.
+
+ext2spice also gives one finger of each dummy switch, whose source and drain are both the hold node, the whole hold node's diffusion again, which the switch and dummy fingers already list. That is 11.6 um2 and 72 um of extra diffusion on each hold node, about 15 fF of junction at the 0.43 V input common mode. It is not part of the wiring figure, but every run on the extracted cell carries it, so the hold nodes there are loaded slightly more than on silicon. These figures come from `make wiring` on commit 97a653c, which extracts the cell with `signoff extract signoff/tha.toml tha` and reads `build/extracted/tha.spice` with `python3 -m squall.wiring`.
 
 The table below sets each row that the track-and-hold moves on the schematic beside the same row on the extracted cell, both at commit 4a95264. The schematic figures come from `make schematic-figures`, which runs every bench with `signoff sim ... --schematic` and exits 1 while a row is missed (the preamplifier gain). The extracted ones come from `.ci/run`. Rows that the track-and-hold does not move (the ladder, thresholds, clocks and preamplifier gain) change by less than 0.2 mV, 0.01 ns or 0.002. The converter rows of this table come from the converter deck as it was then, with its operating point solved in hold, so they differ from the figures above. The comparison between schematic and extracted cell was not rerun with the corrected deck.
 
@@ -131,6 +135,8 @@ The times below were measured on an 8-core machine with 2.0 GHz Xeon cores, the 
 
 The planted faults reran the follower at four corners twice (50 and 47 s) and the ladder at four corners (99 s). The Python of the post scripts and of the model's jitter search took 113 s in all. The whole of `.ci/run` took 21 minutes 17 seconds of wall time and 101.6 minutes of CPU (`/usr/bin/time`), and the run of commit 3fa7a77 took 18 minutes 39 seconds and 91.4 minutes. Each bench's time-out is at least four times its CPU time on a machine 2.5 times slower.
 
+The tha_mismatch bench was added after that run. With `signoff sim` on the same kind of machine, one sample at slow took 117 to 128 s of CPU, so its 4 samples add about 8 minutes of CPU to `.ci/run`. Its time-out is 30 minutes.
+
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -169,7 +175,7 @@ make test
 python3 -m squall.compare build/signoff/squall-schematic/spec/values.csv build/signoff/squall/spec/values.csv
 ```
 
-Three longer runs are make targets outside CI, and each writes its results under `doc/`. `make crossed` runs the follower, tha, ladder and clkgen benches at the crossings of process, supply, temperature and passive corners that the sign-off corners leave out (`benches/crossed.toml`), `make sweep-trk` sweeps the trk fall time and the dummy switch width at slow, and `make yield` runs 200 mismatch samples of statics at typical into `doc/yield.rst` and `doc/yield.png`. Set `JOBS` to the number of cores that they may use.
+Four longer runs are make targets outside CI, and each writes its results under `doc/`. `make crossed` runs the follower, tha, ladder and clkgen benches at the crossings of process, supply, temperature and passive corners that the sign-off corners leave out (`benches/crossed.toml`), `make sweep-trk` sweeps the trk fall time and the dummy switch width at slow, `make yield` runs 200 mismatch samples of statics at typical into `doc/yield.rst` and `doc/yield.png`, and `make tha-mismatch` runs 20 mismatch samples of the tha_mismatch bench at slow into `doc/tha_mismatch.rst` (`THA_SAMPLES` sets another count). Set `JOBS` to the number of cores that they may use. `make wiring` prints the drawn cell's wiring capacitance without the MIM plates, and each dummy's duplicated diffusion.
 
 After `make signoff`, `make datasheet RUN="..."` writes the datasheet's table of rows (`doc/datasheet_rows.rst`) from that run's values and draws the model's curves into `doc/`. `make encoder-bench` and `make encoder-flow` run the encoder's Icarus bench and its sky130hd flow alone.
 
@@ -188,3 +194,4 @@ The kT/C noise is an estimate from .noise, because ngspice has no periodic noise
 - `doc/sweep_trk.rst`: pedestal and SFDR against the trk fall time and the dummy width, written by `make sweep-trk`.
 - `doc/datasheet.rst`: the datasheet, with every row, the model's figures and the main curves.
 - `doc/yield.rst`: offset sigma and the DNL and INL yield of 200 mismatch samples, written by `make yield`.
+- `doc/tha_mismatch.rst`: the track-and-hold SFDR of each mismatch sample at slow, written by `make tha-mismatch`.
