@@ -3,11 +3,13 @@
 .subckt clkgen clk trk trk_b lat enc_clk vdd vss
 
 * delayed clock
-* The RC sets most of the 1.2 ns so that the delay follows the poly and MIM corners rather than the gate corners.
+* The RC sets most of the 0.8 ns so that the delay follows the poly and MIM corners rather than the gate corners.
+* Track time sets the track-and-hold's HD3: the follower slews in track, and at slow its lag at the sample still
+* depends on the sample before. Keep the delay short, against the 3.2 ns hold that the latches need at ff.
 xdelay_inv1_n delay_drive clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the RC only
 xdelay_inv1_p delay_drive clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ balanced edges into the RC
-xdelay_res delay_drive delay_rc vss sky130_fd_pr__res_high_po w=0.35 l=12 $ about 12.6 kohm with its head
-xdelay_cap delay_rc vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, sets most of the 1.2 ns
+xdelay_res delay_drive delay_rc vss sky130_fd_pr__res_high_po w=0.35 l=7.5 $ about 7.9 kohm with its head, so trk rises 0.74 ns after lat at ff and -40 C and the follower gets 1.2 ns of track at slow
+xdelay_cap delay_rc vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
 xdelay_inv2_n clk_slow delay_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, limits crowbar current on the slow ramp
 xdelay_inv2_p clk_slow delay_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ trip point near vdd/2
 xdelay_inv3_n clk_delayed_b clk_slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58 $ sharpens the edge

@@ -2,12 +2,12 @@
 .subckt tha inp inn outp outn trk trk_b vbp vdd vss
 
 * sample onto the hold nodes
-Xswp holdp trk inp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 pd=41.16 as=8.7 ps=61.74 $ Ron x Cs near 17 ps at the top of the swing at the slow corner, hold node on the inner drains
-Xswn holdn trk inn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 pd=41.16 as=8.7 ps=61.74 $ same as the p side
+Xswp holdp trk inp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=6 ad=5.8 pd=41.74 as=7.733 ps=55.65 $ Ron x Cs near 17 ps at the top of the swing at slow, hold node on the three inner drains; 6.7 um fingers contacted at both ends keep the gate delay near 4 ps
+Xswn holdn trk inn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=6 ad=5.8 pd=41.74 as=7.733 ps=55.65 $ same as the p side
 
 * cancel the switch charge
-Xdmp holdp trk_b holdp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16 $ absorbs the half of the channel charge that lands on Cs
-Xdmn holdn trk_b holdn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 pd=20.58 as=5.8 ps=41.16 $ same as the p side
+Xdmp holdp trk_b holdp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=3 ad=3.867 pd=27.83 as=3.867 ps=27.83 $ absorbs the half of the channel charge that lands on Cs, fingers as short as the switch's
+Xdmn holdn trk_b holdn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=3 ad=3.867 pd=27.83 as=3.867 ps=27.83 $ same as the p side
 
 * hold the samples
 Xcsp holdp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=4 $ 306 fF in four units, twice the follower gate load it shares charge with
