@@ -1,0 +1,272 @@
+"""One-lever runs of the tha bench on the schematic"""
+
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .post import THA_VECTORS, record_instants, signal_bin
+from .spectrum import sfdr_db
+from .waves import MeasurementError, read_figures, read_wrdata, sample_at
+
+COPIED = ("cells", "benches", "signoff", "squall", "Makefile")
+RUNS = Path("build/levers")
+CONFIG = "benches/crossed.toml"
+PROBES = ["i(vprobep)", "v(xdut.holdp)", "v(xdut.holdn)", "v(trk)"]
+
+# res_high_po sheet and head factors, and MIM area capacitance and width offset, at the two passive corners
+SHEET_OHM = {"high": 370.0, "low": 277.0}
+HEAD_FACTOR = {"high": 1.125, "low": 0.875}
+HEAD_OHM = 345.8312
+MIM_FF_PER_UM2 = {"high": 2.23, "low": 1.78}
+MIM_OFFSET_UM = {"high": 0.245, "low": 0.055}
+LADDER = [f"Xseg{k}" for k in range(1, 17)]
+
+
+class LeverError(RuntimeError):
+    """A lever that could not be applied or run."""
+
+
+def device_line(text, name):
+    match = re.search(rf"^{re.escape(name)}\s.*$", text, flags=re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise LeverError(f"no device {name}")
+    return match
+
+
+def set_values(text, name, values):
+    match = device_line(text, name)
+    line = match.group(0)
+    for key, value in values.items():
+        line, count = re.subn(rf"\b{key}=[0-9.]+", f"{key}={value:.4g}", line)
+        if count != 1:
+            raise LeverError(f"{name} has {count} '{key}=' entries")
+    return text[:match.start()] + line + text[match.end():]
+
+
+def value(text, name, key):
+    found = re.search(rf"\b{key}=([0-9.]+)", device_line(text, name).group(0))
+    if not found:
+        raise LeverError(f"{name} has no '{key}='")
+    return float(found.group(1))
+
+
+def resistance(width, length, corner):
+    effective = width - 0.001
+    return (HEAD_OHM * HEAD_FACTOR[corner] / (effective + 0.1558)
+            + SHEET_OHM[corner] * (length + 0.247) / effective)
+
+
+def resistors_low(names):
+    """Give res_high_po devices at the high corner the resistance they have at the low corner."""
+    def edit(text):
+        for name in names:
+            width, length = value(text, name, "w"), value(text, name, "l")
+            effective = width - 0.001
+            head = HEAD_OHM * HEAD_FACTOR["high"] / (effective + 0.1558)
+            target = resistance(width, length, "low")
+            text = set_values(text, name, {"l": (target - head) * effective / SHEET_OHM["high"] - 0.247})
+        return text
+    return edit
+
+
+def capacitors_low(names):
+    """Give cap_mim_m3_1 devices at the high corner the capacitance they have at the low corner."""
+    scale = math.sqrt(MIM_FF_PER_UM2["low"] / MIM_FF_PER_UM2["high"])
+    def edit(text):
+        for name in names:
+            sides = {key: scale * (value(text, name, key) + MIM_OFFSET_UM["low"]) - MIM_OFFSET_UM["high"]
+                     for key in ("w", "l")}
+            text = set_values(text, name, sides)
+        return text
+    return edit
+
+
+def scaled(names, factor):
+    """Scale the width and junctions of MOS devices, or the side of MIM units to scale their area."""
+    def edit(text):
+        for name in names:
+            line = device_line(text, name).group(0)
+            units = re.search(r"\bm=([0-9]+)", line)
+            if "cap_mim" in line and units and float(units.group(1)) * factor == int(float(units.group(1)) * factor):
+                text = set_values(text, name, {"m": int(units.group(1)) * factor})
+            elif "cap_mim" in line:
+                side = math.sqrt(factor)
+                text = set_values(text, name, {key: value(text, name, key) * side for key in ("w", "l")})
+            else:
+                keys = [key for key in ("w", "as", "ad", "ps", "pd") if re.search(rf"\b{key}=", line)]
+                text = set_values(text, name, {key: value(text, name, key) * factor for key in keys})
+        return text
+    return edit
+
+
+def delay_length(length):
+    return lambda text: set_values(text, "xdelay_res", {"l": length})
+
+
+def tone(frequency_mhz):
+    def edit(text):
+        text, count = re.subn(r"\b809\.375meg\b", f"{frequency_mhz}meg", text)
+        if count != 2:
+            raise LeverError(f"the tha deck names its tone {count} times, not twice")
+        return text
+    return edit
+
+
+def both(name):
+    return [f"{name}p", f"{name}n"]
+
+
+LEVERS = {
+    "none": [],
+    "preamp_loads_res_low": [("cells/preamp.sp", resistors_low(["Xloadp", "Xloadn"]))],
+    "preamp_degeneration_res_low": [("cells/preamp.sp", resistors_low(["Xrsa", "Xrsb"]))],
+    "ladder_res_low": [("cells/ladder.sp", resistors_low(LADDER))],
+    "extra_bias_res_low": [("cells/tha.sp", resistors_low(both("Xrb")))],
+    "tha_mim_cap_low": [("cells/tha.sp", capacitors_low(both("Xcs") + both("Xcc") + both("Xn")))],
+    "clkgen_rc_low": [("cells/clkgen.sp", lambda text: capacitors_low(["xdelay_cap"])(
+        resistors_low(["xdelay_res"])(text)))],
+    "delay_res_6.5um": [("cells/clkgen.sp", delay_length(6.5))],
+    "delay_res_7.5um": [("cells/clkgen.sp", delay_length(7.5))],
+    "delay_res_12um": [("cells/clkgen.sp", delay_length(12))],
+    "follower_current_x1.5": [("cells/tha.sp", scaled(both("Xcsrc") + both("Xext") + both("Xcrep"), 1.5))],
+    "follower_x2": [("cells/tha.sp", scaled(both("Xsf") + both("Xcsrc") + both("Xext") + both("Xrep") + both("Xcrep")
+                                            + both("Xcs") + both("Xcc") + both("Xn") + both("Xsw") + both("Xdm"), 2))],
+    "follower_width_x1.5": [("cells/tha.sp", scaled(both("Xsf") + both("Xrep"), 1.5))],
+    "extra_device_x0.75": [("cells/tha.sp", scaled(both("Xext"), 0.75))],
+    "neutralization_x0.78": [("cells/tha.sp", scaled(both("Xn"), 0.78))],
+    "neutralization_x1.22": [("cells/tha.sp", scaled(both("Xn"), 1.22))],
+    "extra_device_x0.75_neutralization_x1.22": [("cells/tha.sp", lambda text: scaled(both("Xn"), 1.22)(
+        scaled(both("Xext"), 0.75)(text)))],
+    "tone_803.125": [("benches/tha.sp", tone(803.125))],
+    "tone_821.875": [("benches/tha.sp", tone(821.875))],
+}
+
+
+def probe(text):
+    """Put zero-volt sources between the outputs and the comparator array, and write the inner nodes."""
+    edits = [
+        ("xload outp outn vrefn", "xload loadp loadn vrefn"),
+        ("xbias ibias vbp vdd vss bias", "xbias ibias vbp vdd vss bias\nvprobep outp loadp 0\nvproben outn loadn 0"),
+        (".save v(outp) v(outn) v(trk)", ".save " + " ".join(PROBES) + " v(outp) v(outn)"),
+        ("wrdata held.txt v(outp) v(outn)", "wrdata held.txt v(outp) v(outn)\nwrdata probe.txt " + " ".join(PROBES)),
+    ]
+    for old, new in edits:
+        if text.count(old) != 1:
+            raise LeverError(f"the tha deck has {text.count(old)} copies of {old!r}")
+        text = text.replace(old, new)
+    return text
+
+
+def build(root, name, corner, cells_from):
+    folder = RUNS / f"{name}_{corner}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for item in COPIED:
+        source = root / item
+        if source.is_dir():
+            shutil.copytree(source, folder / item, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy2(source, folder / item)
+    if cells_from:
+        for cell in (folder / "cells").glob("*.sp"):
+            shown = subprocess.run(["git", "show", f"{cells_from}:cells/{cell.name}"], cwd=root,
+                                   capture_output=True, text=True)
+            if shown.returncode != 0:
+                raise LeverError(f"git show {cells_from}:cells/{cell.name}: {shown.stderr.strip()}")
+            cell.write_text(shown.stdout)
+    deck = folder / "benches/tha.sp"
+    deck.write_text(probe(deck.read_text()))
+    for path, edit in LEVERS[name]:
+        file = folder / path
+        file.write_text(edit(file.read_text()))
+    return folder
+
+
+def harmonics(time, wave, figures, delay_ns):
+    held = sample_at(time, wave, record_instants(figures, delay_ns))
+    spectrum = np.fft.rfft(held - held.mean())
+    count, signal = held.size, signal_bin(figures)
+    def folded(order):
+        place = (order * signal) % count
+        return min(place, count - place)
+    amplitude = abs(spectrum[signal])
+    levels = [20 * np.log10(abs(spectrum[folded(order)]) / amplitude) for order in (2, 3)]
+    return 2e3 * amplitude / count, levels[0], levels[1], sfdr_db(held, signal)
+
+
+def load_capacitance(time, probes, held_time, outp, figures):
+    """Charge into the comparator array over the output's swing, while the follower tracks."""
+    first = figures["first_sample_ns"] * 1e-9
+    grid = np.arange(first, first + record_instants(figures, 0).size * 5e-9, 2e-12)
+    output = np.interp(grid, held_time, outp)
+    current = np.interp(grid, time, probes["i(vprobep)"])
+    slope = np.gradient(output, grid)
+    track = np.interp(grid, time, probes["v(trk)"])
+    tracking = track > track.max() / 2
+    moving = tracking & (np.abs(slope) > 0.1e9)
+    farads = current[moving] / slope[moving]
+    return (1e15 * np.percentile(farads, 10), 1e15 * np.median(farads), 1e15 * np.percentile(farads, 90),
+            slope[tracking].max() / 1e9, slope[tracking].min() / 1e9)
+
+
+def report(name, folder, corner):
+    run = folder / "out/spec/tha" / corner
+    figures = {**read_figures(run / "run.log")}
+    held_time, held = read_wrdata(run / "held.txt", THA_VECTORS, header=True)
+    time, probes = read_wrdata(run / "probe.txt", PROBES, header=True)
+    lines = [f"{name} at {corner}"]
+    for delay in (1.6, 2.3, 3.3):
+        for label, wave in (("outp - outn", held["v(outp)"] - held["v(outn)"]), ("outp", held["v(outp)"])):
+            amplitude, hd2, hd3, sfdr = harmonics(held_time, wave, figures, delay)
+            lines.append(f"  output read {delay} ns, {label:11s} {amplitude:6.1f} mV, HD2 {hd2:6.1f} dBc, "
+                         f"HD3 {hd3:6.1f} dBc, SFDR {sfdr:5.2f} dB")
+    for delay in (0.05, 1.0, 2.3):
+        amplitude, hd2, hd3, sfdr = harmonics(time, probes["v(xdut.holdp)"] - probes["v(xdut.holdn)"], figures, delay)
+        lines.append(f"  hold nodes {delay} ns after the sample, {amplitude:6.1f} mV, HD3 {hd3:6.1f} dBc")
+    low, middle, high, rise, fall = load_capacitance(time, probes, held_time, held["v(outp)"], figures)
+    lines.append(f"  comparator array seen from outp while tracking: {middle:.0f} fF (10 to 90 %: {low:.0f} to "
+                 f"{high:.0f} fF), outp slope {rise:.2f} to {fall:.2f} V/ns")
+    return "\n".join(lines)
+
+
+def run_lever(root, name, corner, cells_from):
+    folder = build(root, name, corner, cells_from)
+    print(f"running {name} at {corner}", flush=True)
+    result = subprocess.run(["signoff", "sim", CONFIG, "tha", "--corner", corner, "--schematic",
+                             "--out", "out", "-j", "1"], cwd=folder, capture_output=True, text=True)
+    (folder / "sim.log").write_text(result.stdout + result.stderr)
+    # signoff sim exits 1 when a row is missed, which a lever may well do
+    if result.returncode not in (0, 1):
+        raise LeverError(f"{name}: signoff sim exited with {result.returncode}; see {folder}/sim.log")
+    return report(name, folder, corner)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the tha bench on the schematic with one lever moved.")
+    parser.add_argument("levers", nargs="+", choices=sorted(LEVERS))
+    parser.add_argument("--corner", default="slow")
+    parser.add_argument("--cells-from", help="take cells/ from this commit")
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    root = Path.cwd()
+    try:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            results = list(pool.map(lambda name: run_lever(root, name, args.corner, args.cells_from), args.levers))
+    except (LeverError, MeasurementError, OSError) as error:
+        print(f"levers: {error}", file=sys.stderr)
+        return 1
+    for text in results:
+        print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
