@@ -58,7 +58,7 @@ xshadow_sfp shadow_vss shadow_holdp shadow_outp shadow_wellp sky130_fd_pr__pfet_
 xshadow_sfn shadow_vss shadow_holdn shadow_outn shadow_welln sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xshadow_csp shadow_outp shadow_vbp shadow_vdd shadow_vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one of the 8 current source fingers
 xshadow_csn shadow_outn shadow_vbp shadow_vdd shadow_vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xshadow_swp shadow_holdp shadow_trk shadow_inp shadow_vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ one of the 4 switch fingers
+xshadow_swp shadow_holdp shadow_trk shadow_inp shadow_vss sky130_fd_pr__nfet_01v8 w=6.666667 l=0.15 as=1.933 ad=1.933 ps=13.91 pd=13.91 $ one of the 6 switch fingers
 
 .control
 * measure the operating point
@@ -109,7 +109,7 @@ echo "gain_high = $&gain_high"
 
 * measure Ron x Cs at the top of the swing
 * The hold capacitor has another name in an extracted netlist, so its design value stands in.
-let ron_cs_ps = 1e12*hold_cap/(4*@m.xshadow_swp.msky130_fd_pr__nfet_01v8[gds])
+let ron_cs_ps = 1e12*hold_cap/(6*@m.xshadow_swp.msky130_fd_pr__nfet_01v8[gds])
 echo "ron_cs_ps = $&ron_cs_ps"
 
 * drive INN alone for the cross-coupling

@@ -15,8 +15,8 @@ LAYERS = {
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # Device sizes of cells/tha.sp, widths summed over the fingers
-SWITCH = dict(w=40, l=0.15, nf=4)
-DUMMY = dict(w=20, l=0.15, nf=2)
+SWITCH = dict(w=40, l=0.15, nf=6)
+DUMMY = dict(w=20, l=0.15, nf=3)
 FOLLOWER = dict(w=64, l=0.35, nf=8)
 REPLICA = dict(w=8, l=0.35, nf=1)
 SOURCE = dict(w=80, l=0.5, nf=8)
@@ -39,7 +39,8 @@ CENTRE = 0.6      # the two routes of the centre gap, either side of the axis
 
 # Floorplan, bottom up
 SWITCH_Y = 2.0
-SWITCH_TOP = SWITCH_Y + max(SWITCH["w"] / SWITCH["nf"], DUMMY["w"] / DUMMY["nf"])
+SWITCH_FINGER = round(max(SWITCH["w"] / SWITCH["nf"], DUMMY["w"] / DUMMY["nf"]) / GRID) * GRID
+SWITCH_TOP = SWITCH_Y + SWITCH_FINGER
 TRK_Y = SWITCH_TOP + 1.3
 HOLD_PITCH = HOLD_UNIT + GAP
 HOLD_Y = SWITCH_TOP + 5.5
@@ -147,7 +148,7 @@ def stack(c, x, y, top):
 def contacts(c, layer, low, high, at, pitch, vertical):
     """A row of square cuts of one layer between low and high, centred on the line at."""
     count = int((high - low - CONTACT) / pitch) + 1
-    start = (low + high) / 2 - (count - 1) * pitch / 2
+    start = snap((low + high) / 2 - (count - 1) * pitch / 2)
     for k in range(count):
         position = start + k * pitch
         x, y = (at, position) if vertical else (position, at)
@@ -166,12 +167,13 @@ class Mos:
     """A multi-finger MOSFET of total width w, its gates joined by poly bars above, below or both.
 
     Stripe k (0 to nf) is a source or drain, with a met1 strip over its whole width.
+    The finger width w / nf is snapped to the grid.
     Each gate finger has a licon where it meets a bar, and each bar carries li and met1.
     """
 
     def __init__(self, c, x, y, w, l, nf, kind, gate="top", field_dummies=False):
         self.c, self.x, self.y, self.l, self.nf = c, x, y, l, nf
-        self.w = w / nf
+        self.w = snap(w / nf)
         self.width = (nf + 1) * SD + nf * l
         self.stripes = [x + k * (SD + l) + SD / 2 for k in range(nf + 1)]
         self.fingers = [x + (k + 1) * SD + k * l + l / 2 for k in range(nf)]
@@ -415,6 +417,9 @@ def draw_switches(c, suffix):
 
     Returns the dummy, the u of the gate strap and that of the substrate ring's inner edge.
     """
+    # Each 6.67 um finger is 44 squares of poly (2.1 kohm at 48 ohm/sq) over 6.7 fF of gate. Fed from
+    # both ends, its middle sees 1.1 kohm and 3.4 fF, about 3.6 ps (4.6 ps at slow). The licon and
+    # poly neck at each end add 0.8 ps (1.4 ps at slow).
     dummy = Mos(c, 2.6, SWITCH_Y, kind="n", gate="both", **DUMMY)
     switch = Mos(c, dummy.x + dummy.width + 0.71, SWITCH_Y, kind="n", gate="both", **SWITCH)
     strap = switch.x + switch.width + 0.35

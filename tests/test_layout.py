@@ -152,6 +152,24 @@ def test_capacitor_centroids_lie_on_the_axis(layout, script):
         assert abs(centroids[0] - centroids[1]) <= GRID
 
 
+def test_device_sizes_follow_the_schematic(script):
+    # LVS merges parallel fingers, so a finger count that differs from the schematic passes there
+    devices = {"SWITCH": "Xswp", "DUMMY": "Xdmp", "FOLLOWER": "Xsfp", "REPLICA": "Xrepp", "SOURCE": "Xcsrcp",
+               "EXTRA": "Xextp", "REPLICA_SOURCE": "Xcrepp"}
+    schematic = {}
+    for line in (ROOT / "cells" / "tha.sp").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and not words[0].startswith("*"):
+            schematic[words[0]] = words
+    for constant, device in devices.items():
+        parameters = dict(word.split("=", 1) for word in schematic[device] if "=" in word)
+        drawn = getattr(script, constant)
+        print(f"{constant}: drawn {drawn}, {device} w={parameters['w']} l={parameters['l']} nf={parameters.get('nf', 1)}")
+        assert drawn["w"] == pytest.approx(float(parameters["w"]))
+        assert drawn["l"] == pytest.approx(float(parameters["l"]))
+        assert drawn["nf"] == int(parameters.get("nf", 1))
+
+
 def test_switch_gates_are_contacted_at_both_ends(layout, script):
     poly = region(layout, script.LAYERS["poly"])
     licon = region(layout, script.LAYERS["licon"])

@@ -89,9 +89,9 @@ The start-up bench runs 800 ns after the supply ramp and requires the last 300 n
 
 Each capacitor array has six columns and four rows. The four units of each half fill the inner two rows as a checkerboard with the other half's, so both centroids lie on the axis at the same height, and the sixteen places around them hold dummy units of the same size. Both plates of every dummy are tied to vss, so LVS drops it as a shorted device. Each half reaches its units through the gaps between them, on met4 for the top plates and, in the coupling array, on met2 for the split bottom plates. No met3 runs inside an array, because Magic wants any met3 that is not a unit's own plate 1.34 um clear of its capm. The neutralization units stay single units, mirrored about the axis, because a gradient between them moves the held amplitude of one half by well under a part in a thousand.
 
-Every gate finger of the switches and dummies has a poly contact at both ends, and the two ends are joined in met1. This cuts the estimated delay along a 10 um finger from about 30 ps to about 8 ps, which capacitance-only extraction does not show. The followers and replicas have a poly stripe on field at each end, tied in li to their own n-tap ring. They are not dummy transistors, because ext2spice gives a transistor whose source and drain are one net that net's whole diffusion area again. The current source drains run p n n p n p p n from the left, so both halves share one centroid and each is the other's mirror. Every ring carries met1 on all four sides, and a met3 rail at each edge takes vss to the rings, the hold plate and the dummies.
+Each switch is drawn as six gate fingers and each dummy as three, all 6.67 um long. The hold node is on the three inner drains of the switch and on all four strips of the dummy, so both ends of the dummy's diffusion are on the hold node. Every gate finger has a poly contact at both ends, and the two ends are joined in met1. The estimated delay along a finger, half its poly resistance times half its gate capacitance, is then about 3.6 ps (4.6 ps at slow), against about 14 ps with a contact at one end only, and the contact at each end adds about 1 ps. Capacitance-only extraction does not show this delay. The followers and replicas have a poly stripe on field at each end, tied in li to their own n-tap ring. They are not dummy transistors, because ext2spice gives a transistor whose source and drain are one net that net's whole diffusion area again. The current source drains run p n n p n p p n from the left, so both halves share one centroid and each is the other's mirror. Every ring carries met1 on all four sides, and a met3 rail at each edge takes vss to the rings, the hold plate and the dummies.
 
-The nets that join the halves cross the axis in three bands, each under 2.6 um tall: the hold nets under the hold array, the output bars in the current source row and the gate nets above the coupling array. The two halves use different layers there. `tests/test_layout.py` leaves only those layers in those bands out of its mirror check. It also checks that the centroids of each half's hold and coupling units lie on the axis within 5 nm, and that every switch and dummy finger is contacted at both ends and joined in metal. Every port and the hold, well and gate nets are labelled in the top cell. `make layout-picture` draws the picture above with `layout/plot.py`.
+The nets that join the halves cross the axis in three bands, each under 2.6 um tall: the hold nets under the hold array, the output bars in the current source row and the gate nets above the coupling array. The two halves use different layers there. `tests/test_layout.py` leaves only those layers in those bands out of its mirror check. It also checks that the centroids of each half's hold and coupling units lie on the axis within 5 nm, that every switch and dummy finger is contacted at both ends and joined in metal, and that the drawn widths, lengths and finger counts are those of `cells/tha.sp`. LVS alone would pass another finger count, because it merges parallel fingers. Every port and the hold, well and gate nets are labelled in the top cell. `make layout-picture` draws the picture above with `layout/plot.py`.
 
 `signoff/tha.toml` signs the cell off. The kit's KLayout deck and Magic find no DRC error, netgen matches it to `cells/tha.sp`, and the tha bench runs on the extracted netlist at typical, slow and fast, with SFDR of 52.17, 42.35 and 48.10 dB. Its planted fault leaves the dummy gates unconnected, and LVS fails on it. `signoff/squall.toml` gives tha its layout, so every bench there runs the extracted track-and-hold. The planted faults of the follower change `cells/tha.sp` and `layout/tha.py` together, and `make gds` redraws the cell in the faulted copy.
 
