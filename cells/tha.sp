@@ -2,7 +2,7 @@
 .subckt tha inp inn outp outn trk trk_b vbp vdd vss
 
 * sample onto the hold nodes
-Xswp holdp trk inp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=6 ad=5.8 pd=41.74 as=7.733 ps=55.65 $ Ron x Cs near 17 ps at the top of the swing at slow, hold node on the three inner drains; 6.7 um fingers contacted at both ends keep the gate delay near 4 ps
+Xswp holdp trk inp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=6 ad=5.8 pd=41.74 as=7.733 ps=55.65 $ Ron x Cs near 17 ps at slow, where a third less moves SFDR by 0.2 dB; hold on the three inner drains; 6.7 um fingers contacted at both ends keep the gate delay near 4 ps
 Xswn holdn trk inn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=6 ad=5.8 pd=41.74 as=7.733 ps=55.65 $ same as the p side
 
 * cancel the switch charge
@@ -35,10 +35,10 @@ Xrbp gatep vbp vss sky130_fd_pr__res_high_po w=0.35 l=330 $ 300 kohm in 12 strip
 Xrbn gaten vbp vss sky130_fd_pr__res_high_po w=0.35 l=330 $ same as the p side
 
 * neutralize the follower gate charge
-* The follower lags an 809 MHz input in track, so its gate charge shifts as it settles in hold.
-* Each hold node takes that charge back from the opposite output.
-Xnp holdp outn sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ 70 fF, sets the held amplitude at 809 MHz to that of the input
-Xnn holdn outp sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ same as the p side
+* The follower slews in track and lags an 809 MHz input by up to 0.25 V at the sample, so its gate charge
+* shifts onto Cs as it recovers in hold. Each hold node takes that charge back from the opposite output.
+Xnp holdp outn sky130_fd_pr__cap_mim_m3_1 w=7.225 l=7.225 $ 105 fF, half as large again as matches the held amplitude to the input, for 5 to 9 dB less HD3 at a 7 % smaller amplitude
+Xnn holdn outp sky130_fd_pr__cap_mim_m3_1 w=7.225 l=7.225 $ same as the p side
 
 * bias the wells from replicas
 Xrepp vss holdp wellp wellp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ one eighth of the main follower

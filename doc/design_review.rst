@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of squall-sampler was reviewed before design work began, by reviewers who had no part in it and had only the specification and the plan. Each finding below was shown on a concrete case. A second reading of the plan added cases 11 to 13. The revisions made during the first transistor-level cut (ladder moved to 0.70 to 1.10 V, 300 fF hold capacitors, neutralization capacitors, the coupling and bias of the extra device, the inverted encoder clock, larger preamp pairs) were reviewed in the same way, which added cases 14 and 15. A review of the first whole converter, and its runs at the crossed corners of the supply, temperature and passive ranges, added cases 16 to 26. A review of the drawn track-and-hold and of the measurement code's tests added cases 27 to 32. The table gives each failing case, its severity, the fix that went into the design and the run or test that covers it. "Open" means that the covering run is not built yet, and the item stands in ``signoff/pending``.
+The plan of squall-sampler was reviewed before design work began, by reviewers who had no part in it and had only the specification and the plan. Each finding below was shown on a concrete case. A second reading of the plan added cases 11 to 13. The revisions made during the first transistor-level cut (ladder moved to 0.70 to 1.10 V, 300 fF hold capacitors, neutralization capacitors, the coupling and bias of the extra device, the inverted encoder clock, larger preamp pairs) were reviewed in the same way, which added cases 14 and 15. A review of the first whole converter, and its runs at the crossed corners of the supply, temperature and passive ranges, added cases 16 to 26. A review of the drawn track-and-hold and of the measurement code's tests added cases 27 to 34. The table gives each failing case, its severity, the fix that went into the design and the run or test that covers it. "Open" means that the covering run is not built yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
    * - 4
      - A 10 ps tracking time constant needs a switch whose channel charge gives about 130 mV of pedestal.
      - major
-     - Ron x Cs is budgeted at 28 ps for 40 dB SFDR at the slow corner, with a 40 um switch and a half-size dummy, which give about 17 ps at the top of the swing at the slow corner.
+     - The switch is 40 um with a half-size dummy, and Ron x Cs is about 17 ps at the top of the swing at slow. Ron x Cs does not set SFDR, although the plan budgeted it so: a switch with a third less Ron moved SFDR at slow by 0.2 dB. The follower's recovery in hold sets it (case 33).
      - ``tha`` bench prints sfdr_db and pedestal_mv at every corner. ``make sweep-trk`` sweeps the trk fall time and the dummy width at slow into ``doc/sweep_trk.rst``.
    * - 5
      - The offset budget left out the second pair and load of each threshold.
@@ -172,3 +172,13 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - minor
      - ``make wiring`` extracts the cell and takes the plates out with ``python3 -m squall.wiring``, which also gives the duplicated diffusion of each dummy as junction capacitance. The README states both parts and the corrected figure.
      - ``make wiring``; unit tests on a small extracted netlist in ``tests/cases``. Run.
+   * - 33
+     - SFDR at slow (42.35 dB) was set by HD3 of each half that the Ron x Cs budget does not describe. The passive corner moved it by 12 dB while none of the cell's own capacitors did, and the held output still moved 2.8 dB between 1.6 and 3.3 ns after the sample.
+     - major
+     - One lever at a time showed that only the clock generator's RC moves it, through the track time. The follower slews into the comparator array's 800 fF (0.31 V/ns rising against 1.02 V/ns at the input), and with 0.93 ns of track at slow its lag at the sample, whose gate charge moves onto Cs in hold, still depended on the sample before. The delay resistor is shorter, so the track lasts 1.19 ns at slow and the hold at least 3.24 ns at every corner. The design failures give the runs.
+     - ``python3 -m squall.levers`` (runs and commands in the design failures); ``tha`` at every corner, ``make crossed`` and the tha bench at 803.125 and 821.875 MHz at slow. Run.
+   * - 34
+     - The first drawing of the track-and-hold was not matched as a product. Each half's hold and coupling units sat on its own side of the axis, the switch gate fingers were contacted at one end (about 30 ps of delay along a 10 um finger, against a 53 ps trk fall, which capacitance-only extraction cannot show), and the followers, current sources and bias resistors had no dummies.
+     - major
+     - The hold and coupling capacitors are each one common-centroid array, interleaved and ringed by dummy units. The switches have six 6.7 um fingers and the dummies three, each contacted at both ends (about 4 ps). The followers and replicas have dummy poly at their ends, the current sources are interdigitated, the bias resistors have dummy stripes and every ring has metal all round.
+     - ``tests/test_layout.py`` (centroids on the axis within 5 nm, both-ended gate contacts, device sizes against the schematic); DRC and LVS of ``signoff/tha.toml``. Run.

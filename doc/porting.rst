@@ -36,7 +36,7 @@ squall-sampler ports the converter of "A sub-sampling 4-bit 1.056-GS/s flash ADC
      - The offset budget of 8 mV sigma is met by the preamp gain and device area.
    * - MOS hold switch with a half-size dummy
      - Kept, an nfet_01v8 of 40 um with a half-size dummy driven by trk_b, and a 300 fF cap_mim_m3_1 hold capacitor
-     - Ron x Cs (about 17 ps at the top of the swing at the slow corner) is set by SFDR. The capacitor is twice the first estimate because the follower's gate charge is comparable to it.
+     - Ron x Cs is about 17 ps at the top of the swing at the slow corner, well below what would set SFDR. The capacitor is twice the first estimate because the follower's gate charge is comparable to it.
    * - No neutralization of the follower input
      - A 70 fF capacitor from each hold node to the opposite follower output
      - The follower's bandwidth (about 650 MHz) is below the 809 MHz input, so its gate charge at the sampling edge is not the settled one and moves onto the floating hold node. The opposite output takes that charge back, and the held amplitude stays within 5 % of the input.

@@ -142,6 +142,7 @@ LEVERS = {
     "extra_device_x0.75": [("cells/tha.sp", scaled(both("Xext"), 0.75))],
     "neutralization_x0.78": [("cells/tha.sp", scaled(both("Xn"), 0.78))],
     "neutralization_x1.22": [("cells/tha.sp", scaled(both("Xn"), 1.22))],
+    "neutralization_x1.5": [("cells/tha.sp", scaled(both("Xn"), 1.5))],
     "extra_device_x0.75_neutralization_x1.22": [("cells/tha.sp", lambda text: scaled(both("Xn"), 1.22)(
         scaled(both("Xext"), 0.75)(text)))],
     "tone_803.125": [("benches/tha.sp", tone(803.125))],

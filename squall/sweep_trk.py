@@ -26,7 +26,7 @@ class SweepError(RuntimeError):
 def resize(text, name, width, fingers):
     """Give one device a new width, with drain and source areas and perimeters to match.
 
-    With two fingers the drain is the shared middle strip and the source the two outer ones.
+    With several fingers the drains are the inner strips between pairs of fingers and the sources the rest.
     """
     finger = width / fingers
     strip_area = DIFFUSION_UM * finger
@@ -63,7 +63,10 @@ def build_case(root, driver, dummy):
     tha = folder / "cells/tha.sp"
     text = tha.read_text()
     for name in ("Xdmp", "Xdmn"):
-        text = resize(text, name, dummy, 2)
+        fingers = re.search(rf"^{name}\s.*\bnf=([0-9]+)", text, flags=re.MULTILINE)
+        if not fingers:
+            raise SweepError(f"{name} gives no finger count")
+        text = resize(text, name, dummy, int(fingers.group(1)))
     tha.write_text(text)
     return folder
 
