@@ -1,4 +1,4 @@
-"""One-lever runs of the tha bench on the schematic"""
+"""One-lever runs of the tha bench"""
 
 import argparse
 import math
@@ -165,11 +165,19 @@ def probe(text):
     return text
 
 
-def build(root, name, corner, cells_from):
-    folder = RUNS / f"{name}_{corner}"
+def build(root, name, corner, cells_from, extracted):
+    folder = RUNS / f"{name}_{corner}{'_extracted' if extracted else ''}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
+    if extracted:
+        if cells_from or any(path.startswith("cells/") for path, _ in LEVERS[name]):
+            raise LeverError(f"{name}: the drawn cell is extracted as it is, so only a bench lever runs extracted")
+        gds = root / "build/gds/tha.gds"
+        if not gds.is_file():
+            raise LeverError(f"no {gds}; run make gds first")
+        (folder / "build/gds").mkdir(parents=True)
+        shutil.copy2(gds, folder / "build/gds/tha.gds")
     for item in COPIED:
         source = root / item
         if source.is_dir():
@@ -238,10 +246,11 @@ def report(name, folder, corner):
     return "\n".join(lines)
 
 
-def run_lever(root, name, corner, cells_from):
-    folder = build(root, name, corner, cells_from)
-    print(f"running {name} at {corner}", flush=True)
-    result = subprocess.run(["signoff", "sim", CONFIG, "tha", "--corner", corner, "--schematic",
+def run_lever(root, name, corner, cells_from, extracted):
+    folder = build(root, name, corner, cells_from, extracted)
+    print(f"running {name} at {corner}{', extracted' if extracted else ''}", flush=True)
+    netlist = [] if extracted else ["--schematic"]
+    result = subprocess.run(["signoff", "sim", CONFIG, "tha", "--corner", corner, *netlist,
                              "--out", "out", "-j", "1"], cwd=folder, capture_output=True, text=True)
     (folder / "sim.log").write_text(result.stdout + result.stderr)
     # signoff sim exits 1 when a row is missed, which a lever may well do
@@ -251,16 +260,18 @@ def run_lever(root, name, corner, cells_from):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the tha bench on the schematic with one lever moved.")
+    parser = argparse.ArgumentParser(description="Run the tha bench with one lever moved, on the schematic unless told.")
     parser.add_argument("levers", nargs="+", choices=sorted(LEVERS))
     parser.add_argument("--corner", default="slow")
     parser.add_argument("--cells-from", help="take cells/ from this commit")
+    parser.add_argument("--extracted", action="store_true", help="run the drawn cell of build/gds (bench levers only)")
     parser.add_argument("-j", "--jobs", type=int, default=4)
     args = parser.parse_args(argv)
     root = Path.cwd()
     try:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            results = list(pool.map(lambda name: run_lever(root, name, args.corner, args.cells_from), args.levers))
+            results = list(pool.map(lambda name: run_lever(root, name, args.corner, args.cells_from, args.extracted),
+                                    args.levers))
     except (LeverError, MeasurementError, OSError) as error:
         print(f"levers: {error}", file=sys.stderr)
         return 1
