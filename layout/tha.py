@@ -60,9 +60,9 @@ GATEP_CROSS = COUPLING_TOP + 1.7
 GATEN_CROSS = COUPLING_TOP + 2.7
 RESISTOR_Y = COUPLING_TOP + 5.2
 RESISTOR_BODY = RESISTOR_LENGTH / RESISTOR_SEGMENTS
-RAIL = 3 * max(HOLD_PITCH, COUPLING_PITCH) - GAP / 2 + 1.6
-NEUTRAL_X = RAIL - 0.5 - 1.36 - NEUTRAL_UNIT
-NEUTRAL_COLUMN = NEUTRAL_X + NEUTRAL_UNIT / 2
+NEUTRAL_X = 2 * HOLD_PITCH + 1.44
+RAIL = max(3 * max(HOLD_PITCH, COUPLING_PITCH) - GAP / 2 + 1.6, NEUTRAL_X + NEUTRAL_UNIT + 1.36 + 0.5)
+NEUTRAL_COLUMN = round((NEUTRAL_X + NEUTRAL_UNIT / 2) / GRID) * GRID
 OUT_COLUMN = 12.5
 RISER = 3.0
 
@@ -291,10 +291,13 @@ def mim_unit(c, x, y, size):
     c.box("met4", x + 0.195, y + 0.195, x + size - 0.195, y + size - 0.195)
     inset = 0.45
     count = int((size - 2 * inset - 0.2) / 0.4) + 1
-    start = x + size / 2 - (count - 1) * 0.2
+
+    # Snap the first cut, because a unit of odd size in grid steps would put every cut half a step off
+    start_x = snap(x + size / 2 - (count - 1) * 0.2)
+    start_y = snap(y + size / 2 - (count - 1) * 0.2)
     for i in range(count):
         for j in range(count):
-            cx, cy = start + i * 0.4, y + size / 2 - (count - 1) * 0.2 + j * 0.4
+            cx, cy = start_x + i * 0.4, start_y + j * 0.4
             c.box("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
 
 

@@ -78,11 +78,11 @@ The start-up bench runs 800 ns after the supply ramp and requires the last 300 n
 
 ![Track-and-hold layout](doc/tha_layout.png)
 
-`layout/tha.py` draws the track-and-hold core with klayout.db into `build/gds/tha.gds` (`make gds`). The cell is 51.4 by 145.1 um. Its halves are mirrored about the vertical axis wherever their nets do not interleave. From the bottom up, it holds:
+`layout/tha.py` draws the track-and-hold core with klayout.db into `build/gds/tha.gds` (`make gds`). The cell is 54.05 by 141.75 um. Its halves are mirrored about the vertical axis wherever their nets do not interleave. From the bottom up, it holds:
 
 - the sampling switches, each with its half-size dummy beside it, in one substrate ring;
 - the hold capacitors of both halves, one common-centroid array of 6 um cap_mim_m3_1 units on a vss plate;
-- each follower and its replica, each in an n-well of its own inside an n-tap ring, the pair inside a substrate ring, with the 5.9 um neutralization unit beside them;
+- each follower and its replica, each in an n-well of its own inside an n-tap ring, the pair inside a substrate ring, with the 7.225 um neutralization unit beside them;
 - the current sources of both halves interdigitated in one row, with the replica sources and extra devices at its ends, all in one vdd well;
 - the coupling capacitors of both halves, one common-centroid array of 6.2 um units;
 - the two 300 kohm bias resistors as a matched pair beside the axis, each twelve res_high_po stripes 0.35 um wide, with a dummy stripe outside each.
