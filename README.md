@@ -4,6 +4,8 @@ squall-sampler is a 4-bit, 200 MS/s sub-sampling flash ADC for SKY130. It digiti
 
 The track-and-hold carries the design. Its PMOS source follower restores its own gain with a small extra device driven from the opposite half, and small replica followers bias the follower's n-well, as in "A sub-sampling 4-bit 1.056-GS/s flash ADC with a novel track and hold amplifier for an IR-UWB receiver" (section 3.1). Behind it sit a resistor ladder, 17 source-degenerated preamplifiers of gain 1.4 to 1.7 (two of them dummies), 15 StrongARM latches and a bubble-correcting encoder.
 
+The track-and-hold's distortion at 809 MHz is not set by its switch (Ron x Cs is about 17 ps at slow, and a third less moves SFDR by 0.2 dB). The comparator array loads each follower output with about 800 fF, so the follower slews in track and lags the hold node by up to 0.25 V when the sample is taken. As it recovers in hold, its gate charge moves onto the hold capacitor. A capacitor from each hold node to the opposite output takes most of that charge back, and the clock generator leaves 1.2 ns of track even at slow, so that the lag no longer depends on the sample before. The design failures (`doc/failures.rst`) give the runs that found this, one lever at a time.
+
 ```
             CLK ──> clkgen ──┬─ trk, trk_b (switch, dummy) ──────────┐
                              ├─ lat (latch clock) ───────────────┐   │
@@ -82,7 +84,7 @@ The start-up bench runs 800 ns after the supply ramp and requires the last 300 n
 
 - the sampling switches, each with its half-size dummy beside it, in one substrate ring;
 - the hold capacitors of both halves, one common-centroid array of 6 um cap_mim_m3_1 units on a vss plate;
-- each follower and its replica, each in an n-well of its own inside an n-tap ring, the pair inside a substrate ring, with the 7.225 um neutralization unit beside them;
+- each follower and its replica, each in an n-well of its own inside an n-tap ring, the pair inside a substrate ring, with the 7.915 um neutralization unit beside them;
 - the current sources of both halves interdigitated in one row, with the replica sources and extra devices at its ends, all in one vdd well;
 - the coupling capacitors of both halves, one common-centroid array of 6.2 um units;
 - the two 300 kohm bias resistors as a matched pair beside the axis, each twelve res_high_po stripes 0.35 um wide, with a dummy stripe outside each.
