@@ -13,9 +13,9 @@ import numpy as np
 
 from .post import THA_VECTORS, record_instants, signal_bin
 from .spectrum import sfdr_db
+from .sweep_trk import copy_project
 from .waves import MeasurementError, read_figures, read_wrdata, sample_at
 
-COPIED = ("cells", "benches", "signoff", "squall", "Makefile")
 RUNS = Path("build/levers")
 CONFIG = "benches/crossed.toml"
 PROBES = ["i(vprobep)", "v(xdut.holdp)", "v(xdut.holdn)", "v(trk)"]
@@ -167,9 +167,7 @@ def probe(text):
 
 def build(root, name, corner, cells_from, extracted):
     folder = RUNS / f"{name}_{corner}{'_extracted' if extracted else ''}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    copy_project(root, folder)
     if extracted:
         if cells_from or any(path.startswith("cells/") for path, _ in LEVERS[name]):
             raise LeverError(f"{name}: the drawn cell is extracted as it is, so only a bench lever runs extracted")
@@ -178,12 +176,6 @@ def build(root, name, corner, cells_from, extracted):
             raise LeverError(f"no {gds}; run make gds first")
         (folder / "build/gds").mkdir(parents=True)
         shutil.copy2(gds, folder / "build/gds/tha.gds")
-    for item in COPIED:
-        source = root / item
-        if source.is_dir():
-            shutil.copytree(source, folder / item, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy2(source, folder / item)
     if cells_from:
         for cell in (folder / "cells").glob("*.sp"):
             shown = subprocess.run(["git", "show", f"{cells_from}:cells/{cell.name}"], cwd=root,

@@ -47,17 +47,22 @@ def resize(text, name, width, fingers):
     return text[:match.start(1)] + line + text[match.end(1):]
 
 
-def build_case(root, driver, dummy):
-    folder = RUNS / f"driver{driver}_dummy{dummy}"
+def copy_project(root, folder, items=COPIED):
+    """Copy the project's sources into a fresh run folder."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    for name in COPIED:
+    for name in items:
         source = root / name
         if source.is_dir():
             shutil.copytree(source, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
         else:
             shutil.copy2(source, folder / name)
+
+
+def build_case(root, driver, dummy):
+    folder = RUNS / f"driver{driver}_dummy{dummy}"
+    copy_project(root, folder)
     clkgen = folder / "cells/clkgen.sp"
     clkgen.write_text(resize(clkgen.read_text(), "xtrk_drv_n", driver, 1))
     tha = folder / "cells/tha.sp"
