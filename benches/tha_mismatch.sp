@@ -24,8 +24,7 @@ rclk clk_drive clk 50
 
 * drive a coherent tone through 50 ohm
 * 810 MHz makes 81 cycles in 20 samples and folds to 10 MHz, beside the 9.375 MHz of the
-* tha bench. SFDR falls as the folded tone rises (43.1 dB at 6.25 MHz, 40.5 dB at 18.75 MHz,
-* nominal at slow), because each held sample keeps a little of the one before it.
+* tha bench. Keep the folded tone low: SFDR falls as it rises.
 vcmp sigp tonep dc {vcm_in}
 vcmn sign tonen dc {vcm_in}
 vtonep tonep 0 sin(0 {full_scale} 810meg 0 0 0)

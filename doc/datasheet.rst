@@ -62,7 +62,23 @@ The table gives every row of the specification and every row of the design's own
 
 .. include:: datasheet_rows.rst
 
-One row is not met. The preamplifier gain is 1.42 to 1.68 where the specification names 2, and ``preamp_gain_low`` stands in ``signoff/pending`` as out of reach after three recorded attempts (the design failures describe them). The other rows of the preamplifier (threshold error, offset sigma, code error) are met with the lower gain. The track-and-hold misses its 48 dB stretch row at slow and fs.
+One row is not met. The preamplifier gain is 1.42 to 1.68 where the specification names 2, and ``preamp_gain_low`` stands in ``signoff/pending`` as out of reach after three recorded attempts (the design failures describe them). The other rows of the preamplifier (threshold error, offset sigma, code error) are met with the lower gain. The track-and-hold meets its 48 dB stretch row at every corner.
+
+Track-and-hold distortion
+-------------------------
+
+The follower slews in track, because the comparator array loads each output with about 800 fF, and at the sample it lags the hold node by up to 0.25 V. As it recovers in hold, its gate charge moves onto the hold capacitor, and the distortion of the held output comes from that charge rather than from the switch. A 125 fF capacitor from each hold node to the opposite output takes most of it back, and the clock generator leaves 1.2 ns of track at slow, so that the lag does not depend on the sample before. The neutralization is 1.8 times what would match the held amplitude to the input, so the held amplitude at 809 MHz is 0.83 of the input at slow and 0.87 at typical. The design failures describe the runs that found this.
+
+The figures below are SFDR of the held output outp - outn, read 2.3 ns after each sample, on the extracted cell at full scale.
+
+==============================================================  ============  ===================================
+Condition                                                       SFDR          Run
+==============================================================  ============  ===================================
+809.375 MHz, slow, typical, fast and fs                         SFDR_CORNERS  tha bench, RUN_TEXT
+803.125 MHz and 821.875 MHz at slow, the edges of the band      54.58, 48.21  ``python3 -m squall.levers``, 95bd7f3
+Worst crossing of process, supply, temperature and passives     45.38 dB      ``make crossed``, ss, 1.71 V, 85 C
+Worst of 20 mismatch samples at slow, 810 MHz, 20 samples       49.59 dB      ``make tha-mismatch``
+==============================================================  ============  ===================================
 
 Model
 -----
@@ -125,7 +141,7 @@ Layout
 
 .. image:: tha_layout.png
 
-The track-and-hold core is drawn by ``layout/tha.py`` with klayout.db, 50.4 by 109.7 um, with its halves mirrored about the vertical axis. It is clean in the kit's KLayout deck and in Magic, and netgen matches it to ``cells/tha.sp``. ``signoff/tha.toml`` signs it off with the row ``tha_sfdr`` on the extracted cell.
+The track-and-hold core is drawn by ``layout/tha.py`` with klayout.db, 55.43 by 141.75 um. Its hold and coupling capacitors are each one common-centroid array, the halves' units interleaved and ringed by dummy units, its switch gate fingers are contacted at both ends, its followers and replicas have dummy poly at their ends, and its current sources are interdigitated. It is mirrored about the vertical axis except where the halves' nets cross it. It is clean in the kit's KLayout deck and in Magic, and netgen matches it to ``cells/tha.sp``. ``signoff/tha.toml`` signs it off with the row ``tha_sfdr`` on the extracted cell.
 
 Encoder
 -------

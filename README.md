@@ -58,19 +58,19 @@ The design's own rows, from the reviews of its plan and of the first converter:
 | n-well to output difference at the end of start-up | at most 30 mV | | 1.26 mV | | | startup |
 | Output common mode less input common mode at the end of start-up | 300 to 700 mV | | 667 mV | | | startup |
 
-One row is not met, and it stands in `signoff/pending`: the preamplifier gain is 1.42 to 1.68 instead of the 2 that the specification names. Larger loads with bleeders reach gain 2, but the preamps then still remember the tracking swing at the latch edge, and narrower inputs or more tail current move the thresholds at fs, as the design failures describe. After these three recorded attempts the row is out of reach with this preamplifier. The SNDR stretch row is met at every corner. The SFDR stretch row is met at typical and fast, and not at slow (42.4 dB) or fs (45.6 dB).
+One row is not met, and it stands in `signoff/pending`: the preamplifier gain is 1.42 to 1.68 instead of the 2 that the specification names. Larger loads with bleeders reach gain 2, but the preamps then still remember the tracking swing at the latch edge, and narrower inputs or more tail current move the thresholds at fs, as the design failures describe. After these three recorded attempts the row is out of reach with this preamplifier. The SNDR stretch row is met at every corner, and so is the SFDR stretch row, at 48.50 dB or more.
 
 The converter deck now starts with CLK high, so that its operating point is solved in track. Started in hold, as in earlier runs, the floating hold nodes began near ground and the extra devices' gate bias recovered through the whole record, which cost 0.04 dB (fs) to 2.1 dB (typical) of SNDR (the design failures give the details). Every converter figure above comes from the corrected deck.
 
 The `make yield` run of 200 mismatch samples at typical (`doc/yield.rst`) gives an offset sigma of 5.82 mV on channel 8 and 5.46 to 6.29 mV over the 15 channels. 99.5 % of the samples meet both DNL and INL, and the one that does not has a DNL of 0.67 LSB.
 
-The row tha_sfdr_mismatch was added after that run. It holds the track-and-hold SFDR at 40 dB or more in each of 4 fixed-seed mismatch samples at slow, on the extracted cell, in which every finger is a device with its own draw. The held output cancels the second harmonic of each half (-24.5 dBc alone at slow) only while the halves match. The short bench `benches/tha_mismatch.sp` holds 20 samples of an 810 MHz tone after one cycle of warm-up and runs no pedestal steps. Its tone folds to 10 MHz, beside the 9.375 MHz of the tha bench, and its nominal SFDR at slow is 42.16 dB against the tha bench's 42.35 dB. A tone that folds higher gives less, because each held sample keeps a little of the one before it: 818.75 MHz in 32 samples, folding to 18.75 MHz, gave 40.49 dB. `make tha-mismatch` runs 20 samples into `doc/tha_mismatch.rst`.
+The row tha_sfdr_mismatch holds the track-and-hold SFDR at 40 dB or more in each of 4 fixed-seed mismatch samples at slow, on the extracted cell, in which every finger is a device with its own draw. The held output cancels the second harmonic of each half (-24 dBc alone at slow) only while the halves match. The short bench `benches/tha_mismatch.sp` holds 20 samples of an 810 MHz tone after one cycle of warm-up and runs no pedestal steps. Its tone folds to 10 MHz, beside the 9.375 MHz of the tha bench, and its nominal SFDR at slow is 53.26 dB against the tha bench's 53.32 dB. `make tha-mismatch` ran 20 samples at slow into `doc/tha_mismatch.rst` at commit 95bd7f3 (the circuit and layout of this commit): the least SFDR is 49.59 dB (sample 7) and the median 51.95 dB.
 
 ![Output spectrum at typical](doc/converter_spectrum.png)
 
 The spectrum above is the typical run's 64 output codes from the same `.ci/run`, plotted by `python3 -m squall.plot` (the same script that `make converter` runs). The follower's output common mode is 0.92 V at typical, 1.11 V at slow, 0.75 V at fast and 0.79 V at fs. The pedestal of one half is 8.5 to 16.1 mV and that of the differential output 4.1 to 5.5 mV. trk falls in 53 to 55 ps, and the dummy lags it by 8 to 33 ps.
 
-The crossed corners (`doc/crossed_corners.rst`, rerun with the extracted track-and-hold) meet every binding row but the preamplifier gain (1.40 at ff, 1.71 V, 85 C, and 1.41 at ss, 1.71 V, -40 C with res and cap low). SFDR is at least 43.4 dB (ss, 1.71 V, 85 C), the loop gain at most 0.095 and the extra device headroom at least 122 mV. The largest threshold error there is 10.0 mV, at fs.
+The crossed corners (`doc/crossed_corners.rst`, rerun at commit 95bd7f3 with the extracted track-and-hold) meet every binding row but the preamplifier gain (1.40 at ff, 1.71 V, 85 C, and 1.41 at ss, 1.71 V, -40 C with res and cap low). SFDR is at least 45.38 dB (ss, 1.71 V, 85 C) and 47.69 dB at ff, 1.71 V, 85 C, the only crossings below the 48 dB stretch. The hold lasts 3.25 to 3.61 ns, inside its 3.2 to 4.2 ns row, and the follower gain is at least 0.980.
 
 The trk sweep (`doc/sweep_trk.rst`, on the schematic, because it resizes the dummy there) keeps SFDR at slow between 41.1 and 42.1 dB over a 44 to 83 ps fall and a 16 to 24 um dummy. A 24 um dummy cuts the single-ended pedestal from 8.9 to 1.0 mV.
 
@@ -80,7 +80,7 @@ The start-up bench runs 800 ns after the supply ramp and requires the last 300 n
 
 ![Track-and-hold layout](doc/tha_layout.png)
 
-`layout/tha.py` draws the track-and-hold core with klayout.db into `build/gds/tha.gds` (`make gds`). The cell is 54.05 by 141.75 um. Its halves are mirrored about the vertical axis wherever their nets do not interleave. From the bottom up, it holds:
+`layout/tha.py` draws the track-and-hold core with klayout.db into `build/gds/tha.gds` (`make gds`). The cell is 55.43 by 141.75 um. Its halves are mirrored about the vertical axis wherever their nets do not interleave. From the bottom up, it holds:
 
 - the sampling switches, each with its half-size dummy beside it, in one substrate ring;
 - the hold capacitors of both halves, one common-centroid array of 6 um cap_mim_m3_1 units on a vss plate;
@@ -95,11 +95,11 @@ Each switch is drawn as six gate fingers and each dummy as three, all 6.67 um lo
 
 The nets that join the halves cross the axis in three bands, each under 2.6 um tall: the hold nets under the hold array, the output bars in the current source row and the gate nets above the coupling array. The two halves use different layers there. `tests/test_layout.py` leaves only those layers in those bands out of its mirror check. It also checks that the centroids of each half's hold and coupling units lie on the axis within 5 nm, that every switch and dummy finger is contacted at both ends and joined in metal, and that the drawn widths, lengths and finger counts are those of `cells/tha.sp`. LVS alone would pass another finger count, because it merges parallel fingers. Every port and the hold, well and gate nets are labelled in the top cell. `make layout-picture` draws the picture above with `layout/plot.py`.
 
-`signoff/tha.toml` signs the cell off. The kit's KLayout deck and Magic find no DRC error, netgen matches it to `cells/tha.sp`, and the tha bench runs on the extracted netlist at typical, slow and fast, with SFDR of 52.17, 42.35 and 48.10 dB. Its planted fault leaves the dummy gates unconnected, and LVS fails on it. `signoff/squall.toml` gives tha its layout, so every bench there runs the extracted track-and-hold. The planted faults of the follower change `cells/tha.sp` and `layout/tha.py` together, and `make gds` redraws the cell in the faulted copy.
+`signoff/tha.toml` signs the cell off. The kit's KLayout deck and Magic find no DRC error, netgen matches it to `cells/tha.sp`, and the tha bench runs on the extracted netlist at typical, slow and fast, with SFDR of 55.62, 53.32 and 51.15 dB. Its planted fault leaves the dummy gates unconnected, and LVS fails on it. `signoff/squall.toml` gives tha its layout, so every bench there runs the extracted track-and-hold. The planted faults of the follower change `cells/tha.sp` and `layout/tha.py` together, and `make gds` redraws the cell in the faulted copy.
 
-The schematic no longer carries estimated wire loads. The 40 fF estimate of the wire along the preamp array sits on each output one level up, in `cells/flash.sp`, `cells/tha_load.sp` and the ladder bench. The 40 fF estimates of the follower n-well junctions are replaced by what Magic extracts. Magic extracts 329 fF of wiring capacitance in the cell (`tha.wiring_fF` of `signoff run signoff/tha.toml` in the same `.ci/run`), but not all of it is wiring. Magic counts the met4 plate over the met3 plate inside every MIM unit (4.2 fF for a 6 um unit), which the kit's MIM model already holds: 77.6 fF in all, of which 16.8 fF is on each hold node and 17.9 fF between each extra device gate and the opposite output. Without the plates the wiring is 251.9 fF. Its largest parts are 46 fF from vdd to vss, 19 fF on each well, 15 to 16 fF from each output to vss, 12 fF from vbp to vdd, 8.3 fF from each hold node to vss and 7.3 fF from each hold node to its input.
+The schematic no longer carries estimated wire loads. The 40 fF estimate of the wire along the preamp array sits on each output one level up, in `cells/flash.sp`, `cells/tha_load.sp` and the ladder bench. The 40 fF estimates of the follower n-well junctions are replaced by what Magic extracts. Magic extracts 425 fF of wiring capacitance in the cell (`tha.wiring_fF`), but not all of it is wiring. Magic counts the met4 plate over the met3 plate inside every MIM unit (4.2 fF for a 6 um unit), which the kit's MIM model already holds: 77.1 fF in all, of which 16.8 fF is on each hold node, 16.1 fF between each extra device gate and the opposite output and 5.6 fF between each hold node and the opposite output. Without the plates the wiring is 347.9 fF. Its largest parts are 38 fF from vdd to vss, 26.5 fF from each output to vss, 23.5 fF on each well, 21 to 22 fF from each hold node to vss and 13 to 14 fF from each extra device gate to vss. The first drawing, with each half's capacitors on its own side, had 252 fF without the plates.
 
-ext2spice also gives one finger of each dummy switch, whose source and drain are both the hold node, the whole hold node's diffusion again, which the switch and dummy fingers already list. That is 11.6 um2 and 72 um of extra diffusion on each hold node, about 15 fF of junction at the 0.43 V input common mode. It is not part of the wiring figure, but every run on the extracted cell carries it, so the hold nodes there are loaded slightly more than on silicon. These figures come from `make wiring` on commit 97a653c, which extracts the cell with `signoff extract signoff/tha.toml tha` and reads `build/extracted/tha.spice` with `python3 -m squall.wiring`.
+ext2spice also gives one finger of each dummy switch, whose source and drain are both the hold node, the whole hold node's diffusion again, which the switch and dummy fingers already list. That is 11.0 um2 and 70 um of extra diffusion on each hold node, about 14.6 fF of junction at the 0.43 V input common mode. It is not part of the wiring figure, but every run on the extracted cell carries it, so the hold nodes there are loaded slightly more than on silicon. These figures come from `make wiring` at commit 95bd7f3, which extracts the cell with `signoff extract signoff/tha.toml tha` and reads `build/extracted/tha.spice` with `python3 -m squall.wiring`.
 
 The table below sets each row that the track-and-hold moves on the schematic beside the same row on the extracted cell, both at commit 4a95264. The schematic figures come from `make schematic-figures`, which runs every bench with `signoff sim ... --schematic` and exits 1 while a row is missed (the preamplifier gain). The extracted ones come from `.ci/run`. Rows that the track-and-hold does not move (the ladder, thresholds, clocks and preamplifier gain) change by less than 0.2 mV, 0.01 ns or 0.002. The converter rows of this table come from the converter deck as it was then, with its operating point solved in hold, so they differ from the figures above. The comparison between schematic and extracted cell was not rerun with the corrected deck.
 
