@@ -50,7 +50,7 @@ Full scale                             0.8 Vpp differential (0.2 V peak a side)
 Reference ends                         1.13 V and 0.73 V, through 10 ohm or less
 Bias current                           20 uA
 Clock                                  200 MHz, 50 % duty, 50 ps edges through 50 ohm
-Clock jitter for SNDR of 21 dB         at most 15.1 ps rms (model, see below)
+Clock jitter for SNDR of 21 dB         at most 13.1 ps rms (model, see below)
 =====================================  ==============================================
 
 The sign-off corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low). The project adds fs (fast PMOS, slow NMOS, 1.8 V, 27 C), where the follower sits lowest against the preamp tails.
@@ -74,10 +74,10 @@ The figures below are SFDR of the held output outp - outn, read 2.3 ns after eac
 ==============================================================  ============  ===================================
 Condition                                                       SFDR          Run
 ==============================================================  ============  ===================================
-809.375 MHz, slow, typical, fast and fs                         SFDR_CORNERS  tha bench, RUN_TEXT
-803.125 MHz and 821.875 MHz at slow, the edges of the band      54.58, 48.21  ``python3 -m squall.levers``, 95bd7f3
+809.375 MHz, least of slow, typical, fast and fs                48.50 dB      tha bench, ``.ci/run`` of fc5be97 (fs)
+803.125 and 821.875 MHz at slow, the edges of the band          54.58, 48.21  ``python3 -m squall.levers``, 8f95864
 Worst crossing of process, supply, temperature and passives     45.38 dB      ``make crossed``, ss, 1.71 V, 85 C
-Worst of 20 mismatch samples at slow, 810 MHz, 20 samples       49.59 dB      ``make tha-mismatch``
+Least of 20 mismatch draws at slow, 810 MHz                     49.59 dB      ``make tha-mismatch``, 8f95864
 ==============================================================  ============  ===================================
 
 Model
@@ -85,34 +85,34 @@ Model
 
 The model (``squall/model.py``) gives the figures that a 64-sample transistor run cannot: DNL and INL from mismatch samples, long records, and the clock jitter that the converter tolerates. It takes the held sample as the input through the follower's polynomial at an aperture delay after the sampling edge, adds the kT/C noise and the clock jitter (2 pi fin sigma_t times the slope), compares it with the 15 thresholds made of the ladder taps and each comparator's offset, and encodes the result with the same majority bubble correction, Gray and binary steps as the encoder.
 
-The ``model`` bench fits its parameters at typical from block simulations in the same run: a held record of the track-and-hold behind its comparator array, the trip points of the 15 comparators with the ladder taps, and two .noise runs of the track-and-hold. It then runs the whole converter on transistors and compares the two. The figures below come from the ``model`` bench of the ``.ci/run`` of commit 3fa7a77.
+The ``model`` bench fits its parameters at typical from block simulations in the same run: a held record of the track-and-hold behind its comparator array, the trip points of the 15 comparators with the ladder taps, and two .noise runs of the track-and-hold. It then runs the whole converter on transistors and compares the two. The figures below come from the ``model`` bench of the ``.ci/run`` of commit fc5be97.
 
 =====================================================  =====================  ============================
 Figure at typical                                      Value                  Source
 =====================================================  =====================  ============================
-SNDR of the model, noise and jitter off                26.11 dB               model
-SNDR of the converter                                  26.14 dB               transistors
-Difference (row ``model_agreement``, at most 1.5 dB)   0.02 dB
-Follower gain, held over input                         0.969                  fit to held samples
-Cubic term of the follower                             -0.056 /V\ :sup:`2`    fit to held samples
-Aperture after CLK's falling edge                      58.9 ps                fit to held samples
-kT/C noise on the hold nodes                           114 uV rms             estimate from .noise
-Follower noise in hold                                 135 uV rms             estimate from .noise
-Noise at the held output                               175 uV rms             estimate from .noise
-Clock jitter for 21 dB at 809.375 MHz                  15.1 ps rms            model with the noise estimate
+SNDR of the model, noise and jitter off                24.12 dB               model
+SNDR of the converter                                  24.89 dB               transistors
+Difference (row ``model_agreement``, at most 1.5 dB)   0.76 dB
+Follower gain, held over input                         0.883                  fit to held samples
+Cubic term of the follower                             -0.032 /V\ :sup:`2`    fit to held samples
+Aperture after CLK's falling edge                      49.9 ps                fit to held samples
+kT/C noise on the hold nodes                           107 uV rms             estimate from .noise
+Follower noise in hold                                 124 uV rms             estimate from .noise
+Noise at the held output                               156 uV rms             estimate from .noise
+Clock jitter for 21 dB at 809.375 MHz                  13.1 ps rms            model with the noise estimate
 Same with ideal quantization alone                     14.4 ps rms            equation
 =====================================================  =====================  ============================
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the kT/C noise is an estimate from .noise. The sampled noise is taken as the noise on the hold nodes in track, integrated from 1 kHz to 100 GHz, passed through the follower's gain, plus the follower's own output noise in hold over the same band. The res_high_po bias resistors of the extra devices give 1.0 % of the follower noise power, and the bench fails if the poly resistors give none. Its power lies 38 dB below that of the quantization noise (14.4 mV rms).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the kT/C noise is an estimate from .noise. The sampled noise is taken as the noise on the hold nodes in track, integrated from 1 kHz to 100 GHz, passed through the follower's gain, plus the follower's own output noise in hold over the same band. The res_high_po bias resistors of the extra devices give 1.0 % of the follower noise power, and the bench fails if the poly resistors give none. Its power lies 39 dB below that of the quantization noise (14.4 mV rms).
 
-The jitter bound is found by bisection on the SNDR of 1600 records of 64 samples, each with a random starting phase, with the transistor-derived thresholds and follower and the noise estimate included. It lies above the bound for ideal quantization because the follower's gain of 0.969 puts the held tone where the 4-bit quantizer's error is smallest (an ideal quantizer gives 26.1 dB at 0.3875 V peak against 25.7 dB at full scale).
+The jitter bound is found by bisection on the SNDR of 1600 records of 64 samples, each with a random starting phase, with the transistor-derived thresholds and follower and the noise estimate included. It lies below the bound for ideal quantization because the model's SNDR without jitter is 24.1 dB, against 25.7 dB for an ideal quantizer at full scale. The held amplitude at 809 MHz is 0.883 of the input, which the neutralization trades for less distortion, and the comparators' offsets add their own error.
 
 Curves
 ------
 
 .. image:: converter_spectrum.png
 
-Output spectrum of the 64 codes of the converter at typical, on transistors, from the ``.ci/run`` of commit 3fa7a77 (``python3 -m squall.plot``).
+Output spectrum of the 64 codes of the converter at typical, on transistors, from the ``.ci/run`` of commit fc5be97 (``python3 -m squall.plot``).
 
 .. image:: sndr_amplitude.png
 
@@ -132,9 +132,9 @@ DNL and INL of the first mismatch sample of the statics bench at typical, from t
 
 .. image:: yield.png
 
-Worst DNL and INL of each of 200 mismatch samples at typical, from the model fed with each sample's transistor offsets and taps (``make yield`` with the statics bench and model of commit ad7b7cd, written up in ``doc/yield.rst``). 99.5 % of the samples lie within both limits, and the one outside has a DNL of 0.67 LSB.
+Worst DNL and INL of each of 200 mismatch samples at typical, from the model fed with each sample's transistor offsets and taps (``make yield`` with the circuit and layout of commit 8f95864, written up in ``doc/yield.rst``). 99.0 % of the samples lie within both limits. Sample 191 has a DNL of 0.67 LSB and sample 166 an INL of 0.505 LSB.
 
-The curves of the model are drawn by ``make curves`` from the parameters that the ``model`` bench of the ``.ci/run`` of commit 3fa7a77 wrote beside its run (``model.json``), and from the first statics sample of the same run.
+The curves of the model are drawn by ``make curves`` from the parameters that the ``model`` bench of the ``.ci/run`` of commit fc5be97 wrote beside its run (``model.json``), and from the first statics sample of the same run.
 
 Layout
 ------

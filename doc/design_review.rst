@@ -175,7 +175,7 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
    * - 33
      - SFDR at slow (42.35 dB) was set by HD3 of each half that the Ron x Cs budget does not describe. The passive corner moved it by 12 dB while none of the cell's own capacitors did, and the held output still moved 2.8 dB between 1.6 and 3.3 ns after the sample.
      - major
-     - One lever at a time showed that only the clock generator's RC moves it, through the track time. The follower slews into the comparator array's 800 fF (0.31 V/ns rising against 1.02 V/ns at the input), and with 0.93 ns of track at slow its lag at the sample, whose gate charge moves onto Cs in hold, still depended on the sample before. The delay resistor is shorter, so the track lasts 1.19 ns at slow and the hold at least 3.24 ns at every corner. The design failures give the runs.
+     - One lever at a time showed that only the clock generator's RC moves it, through the track time. The follower slews into the comparator array's 800 fF (0.31 V/ns rising against 1.02 V/ns at the input), and with 0.93 ns of track at slow its lag at the sample, whose gate charge moves onto Cs in hold, still depended on the sample before. The delay resistor is shorter, so the track lasts 1.19 ns at slow and the hold at least 3.24 ns at every corner. At fs and 85 C, where the track was long already, the neutralization capacitor is 1.8 times what matches the held amplitude, which takes back more of the lagging follower's gate charge for 10 % less held amplitude. The design failures give the runs.
      - ``python3 -m squall.levers`` (runs and commands in the design failures); ``tha`` at every corner, ``make crossed`` and the tha bench at 803.125 and 821.875 MHz at slow. Run.
    * - 34
      - The first drawing of the track-and-hold was not matched as a product. Each half's hold and coupling units sat on its own side of the axis, the switch gate fingers were contacted at one end (about 30 ps of delay along a 10 um finger, against a 53 ps trk fall, which capacitance-only extraction cannot show), and the followers, current sources and bias resistors had no dummies.
