@@ -3,7 +3,7 @@
 .subckt clkgen clk trk trk_b lat enc_clk vdd vss
 
 * delayed clock
-* The RC sets most of the 0.8 ns so that the delay follows the poly and MIM corners rather than the gate corners.
+* The RC sets most of the 0.9 ns so that the delay follows the poly and MIM corners rather than the gate corners.
 * Track time sets the track-and-hold's HD3: the follower slews in track, and at slow its lag at the sample still
 * depends on the sample before. Keep the delay short, against the 3.2 ns hold that the latches need at ff.
 xdelay_inv1_n delay_drive clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the RC only

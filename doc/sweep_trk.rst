@@ -19,62 +19,62 @@ This file is written by ``make sweep-trk`` (``squall/sweep_trk.py``). Do not edi
      - 16
      - 83.2
      - -2.5
-     - 18.73
-     - 6.58
-     - 41.3
+     - 20.68
+     - 6.15
+     - 56.0
    * - 5
      - 20
      - 83.2
-     - 11.7
-     - 8.49
-     - 3.82
-     - 41.3
+     - 11.6
+     - 10.21
+     - 3.80
+     - 56.1
    * - 5
      - 24
      - 83.2
-     - 25.8
-     - 1.45
-     - 1.12
-     - 41.1
+     - 25.7
+     - 0.17
+     - 1.48
+     - 55.1
    * - 10
      - 16
      - 53.3
-     - 14.5
-     - 19.24
-     - 8.61
-     - 42.1
+     - 14.4
+     - 21.61
+     - 8.05
+     - 55.4
    * - 10 (nominal)
      - 20
      - 53.3
-     - 28.8
-     - 8.92
-     - 5.80
-     - 42.1
+     - 28.6
+     - 11.02
+     - 5.59
+     - 55.8
    * - 10
      - 24
      - 53.3
-     - 42.8
-     - 0.98
-     - 3.00
-     - 42.0
+     - 42.6
+     - 0.63
+     - 3.15
+     - 56.4
    * - 20
      - 16
-     - 43.9
-     - 11.8
-     - 19.61
-     - 9.23
-     - 41.8
+     - 43.8
+     - 11.7
+     - 22.55
+     - 8.82
+     - 55.1
    * - 20
      - 20
      - 43.8
-     - 26.1
-     - 9.45
-     - 6.44
-     - 41.9
+     - 26.0
+     - 12.03
+     - 6.35
+     - 55.3
    * - 20
      - 24
      - 43.8
-     - 40.1
-     - 0.51
-     - 3.56
-     - 41.8
+     - 40.0
+     - 1.63
+     - 3.96
+     - 56.8

@@ -53,7 +53,7 @@ The design's own rows, from the reviews of its plan and of the first converter:
 | DNL and INL from the model, trip points with no mismatch | at most 0.25 LSB | 0.001 and 0.001 | 0.003 and 0.004 | 0.016 and 0.022 | 0.071 and 0.096 | ladder |
 | Ladder LSB | 49 to 51 mV | 49.75 mV | 49.78 mV | 49.72 mV | 49.75 mV | ladder |
 | Preamplifier gain at thresholds 1, 8 and 15 | 1.8 to 2.2 | 1.56 to 1.57, not met | 1.56 to 1.57, not met | 1.42 to 1.45, not met | 1.52 to 1.68, not met | ladder |
-| Hold window, trk fall to trk rise | 3.2 to 4.2 ns | 3.43 ns | 3.82 ns | 3.25 ns | 3.34 ns | clkgen |
+| Hold window, trk fall to trk rise | 3.2 to 4.2 ns | 3.43 ns | 3.82 ns | 3.24 ns | 3.34 ns | clkgen |
 | enc_clk rise after CLK's fall | 0 to 500 ps | 103 ps | 140 ps | 87 ps | 93 ps | clkgen |
 | n-well to output difference at the end of start-up | at most 30 mV | | 1.32 mV | | | startup |
 | Output common mode less input common mode at the end of start-up | 300 to 700 mV | | 667 mV | | | startup |
@@ -71,9 +71,9 @@ The row tha_sfdr_mismatch holds the track-and-hold SFDR at 40 dB or more in each
 
 The spectrum above is the typical run's 64 output codes from the same `.ci/run`, plotted by `python3 -m squall.plot` (the same script that `make converter` runs). The follower's output common mode is 0.92 V at typical, 1.11 V at slow, 0.75 V at fast and 0.79 V at fs. The pedestal of one half is 9.8 to 16.5 mV and that of the differential output 4.1 to 5.4 mV. trk falls in 55 to 57 ps, and the dummy lags it by 11 to 38 ps.
 
-The crossed corners (`doc/crossed_corners.rst`, rerun with the circuit and layout of commit 8f95864, extracted) meet every binding row but the preamplifier gain (1.40 at ff, 1.71 V, 85 C, and 1.41 at ss, 1.71 V, -40 C with res and cap low). SFDR is at least 45.38 dB (ss, 1.71 V, 85 C) and 47.69 dB at ff, 1.71 V, 85 C, the only crossings below the 48 dB stretch. The hold lasts 3.25 to 3.61 ns, inside its 3.2 to 4.2 ns row, and the follower gain is at least 0.980.
+The crossed corners (`doc/crossed_corners.rst`, rerun with the circuit and layout of commit 8f95864, extracted) meet every binding row but the preamplifier gain (1.40 at ff, 1.71 V, 85 C, and 1.41 at ss, 1.71 V, -40 C with res and cap low). SFDR is at least 45.38 dB (ss, 1.71 V, 85 C) and 47.69 dB at ff, 1.71 V, 85 C, the only crossings below the 48 dB stretch. The hold lasts 3.25 to 3.61 ns there, inside its 3.2 to 4.2 ns row, and the follower gain is at least 0.980.
 
-The trk sweep (`doc/sweep_trk.rst`, on the schematic, because it resizes the dummy there) keeps SFDR at slow between 41.1 and 42.1 dB over a 44 to 83 ps fall and a 16 to 24 um dummy. A 24 um dummy cuts the single-ended pedestal from 8.9 to 1.0 mV.
+The trk sweep (`doc/sweep_trk.rst`, on the schematic with the circuit of commit 8f95864, because it resizes the dummy there) keeps SFDR at slow between 55.1 and 56.8 dB over a 44 to 83 ps fall and a 16 to 24 um dummy. A 24 um dummy cuts the single-ended pedestal from 11.0 to 0.6 mV.
 
 The start-up bench runs 800 ns after the supply ramp and requires the last 300 ns inside the band, so it can show a start-up of up to 500 ns. A slower start-up fails the bench although the limit is 2000 ns.
 
