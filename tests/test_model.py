@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from squall import model
-from squall.model import (Converter, Follower, ModelError, Tone, bubble_correct, code_widths, encode, fit_follower,
-                          ideal_thresholds, jitter_bound, quantize, record_edges, static_linearity,
+from squall.model import (Converter, Follower, ModelError, Tone, bubble_correct, code_widths, coherent_bin, encode,
+                          fit_follower, ideal_thresholds, jitter_bound, quantize, record_edges, static_linearity,
                           thresholds_from_taps, worst_linearity)
 
 TONE_HZ = 809.375e6
@@ -202,6 +202,27 @@ def test_a_worse_converter_tolerates_less_jitter():
     worse = jitter_bound(Converter(thresholds), Tone(TONE_HZ, 0.4), PERIOD_S, records=100)
     print(f"bounds {ideal * 1e12:.2f} and {worse * 1e12:.2f} ps")
     assert worse < ideal - 1e-12
+
+
+# coherent bins
+
+@pytest.mark.parametrize("frequency, expected", [
+    (909.375e6, 29),
+    (990.625e6, 3),
+    (809.375e6, 3),
+    (890.625e6, 29),
+    (40.625e6, 13),
+])
+def test_a_tone_folds_into_its_bin_from_either_half_of_a_zone(frequency, expected):
+    # 909.375 MHz makes 291 cycles in 64 samples at 5 ns, 35 past the fourth whole zone, so it folds to 64 - 35
+    print(f"folding {frequency / 1e6:.4f} MHz into 64 samples at 5 ns")
+    assert coherent_bin(frequency, PERIOD_S, 64) == expected
+
+
+def test_a_tone_that_is_not_coherent_fails():
+    print("folding 910 MHz, which makes 291.2 cycles in 64 samples")
+    with pytest.raises(ModelError, match="cycles"):
+        coherent_bin(910e6, PERIOD_S, 64)
 
 
 # fit
