@@ -150,6 +150,56 @@ def test_devices_that_disagree_with_the_total_fail(tmp_path):
         band_noise(tmp_path, "track", 1e3, 1e11)
 
 
+def rewrite_device(path, name, scale):
+    """Scale one entry of a device list, and its generator where it has one."""
+    lines = []
+    for line in path.read_text().splitlines():
+        entry, _, value = line.partition(" = ")
+        if entry in (name, name + ".id"):
+            line = f"{entry} = {float(value) * scale:.10e}"
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("scale", [1.05, 0.95, 1.021, 0.979])
+def test_a_total_outside_the_tolerance_of_the_integral_fails(tmp_path, scale):
+    noise_folder(tmp_path)
+    rewrite_device(tmp_path / "noise_track_devices.txt", "onoise_total", scale)
+    print(f"reading a track run whose printed total is {scale:g} times its integral")
+    with pytest.raises(MeasurementError, match="ngspice's total"):
+        band_noise(tmp_path, "track", 1e3, 1e11)
+
+
+@pytest.mark.parametrize("scale", [1.019, 0.981])
+def test_a_total_inside_the_tolerance_of_the_integral_passes(tmp_path, scale):
+    noise_folder(tmp_path)
+    rewrite_device(tmp_path / "noise_track_devices.txt", "onoise_total", scale)
+    print(f"reading a track run whose printed total is {scale:g} times its integral")
+    rms, _, _ = band_noise(tmp_path, "track", 1e3, 1e11)
+    assert rms == pytest.approx(math.sqrt(lorentzian_integral(1e3, 1e11, 2.4e-18, 1e9)), rel=1e-3)
+
+
+@pytest.mark.parametrize("scale, refused", [(1.05, True), (0.95, True), (1.021, True), (0.979, True),
+                                            (1.019, False), (0.981, False)])
+def test_devices_are_held_to_the_tolerance_of_the_integral(tmp_path, scale, refused):
+    noise_folder(tmp_path)
+    # resize the one large device so that the devices sum to the given share of the integral
+    path = tmp_path / "noise_track_devices.txt"
+    _, contributions = read_device_noise(path)
+    devices = device_totals(contributions)
+    summed = math.sqrt(sum(value ** 2 for value in devices.values()))
+    device = "m.xtha.x31.msky130_fd_pr__nfet_01v8"
+    others = summed ** 2 - devices[device] ** 2
+    wanted = math.sqrt((scale * summed) ** 2 - others)
+    rewrite_device(path, "onoise_total." + device, wanted / devices[device])
+    print(f"reading a track run whose devices sum to {scale:g} times its integral")
+    if refused:
+        with pytest.raises(MeasurementError, match="sum of its devices"):
+            band_noise(tmp_path, "track", 1e3, 1e11)
+    else:
+        band_noise(tmp_path, "track", 1e3, 1e11)
+
+
 @pytest.mark.parametrize("text", ["", "inoise_total = 1\n", "onoise_total = 1e-4\n", "onoise_total = nan\nrinp = 1\n",
                                   "onoise_total = 1e-4\nonoise_total_rinp = 1e-4 extra\n"])
 def test_garbled_device_lists_fail(tmp_path, text):
@@ -215,9 +265,9 @@ def test_a_record_that_ends_early_fails():
         cycle_edges(time, trk, lat, VDD / 2, CLOCK_FALL + 2 * PERIOD, PERIOD, 3)
 
 
-def write_held_run(folder, cycles=4, lines=None):
+def write_held_run(folder, cycles=4, lines=None, wave=None):
     time, trk, lat = clock_waves(cycles + 2)
-    held = 0.3 * np.sin(2 * np.pi * 1e8 * time)
+    held = wave(time) if wave else 0.3 * np.sin(2 * np.pi * 1e8 * time)
     outp, outn = 1.0 + held / 2, 1.0 - held / 2
     rows = "".join(f" {t:.8e} {a:.8e} {b:.8e} {c:.8e} {d:.8e}\n" for t, a, b, c, d in zip(time, trk, lat, outp, outn))
     (folder / "held.txt").write_text(" time v(trk) v(lat) v(outp) v(outn)\n" + rows)
@@ -238,6 +288,23 @@ def test_held_record_of_a_made_up_run(tmp_path):
     assert record.tone_hz == 809.375e6 and record.amplitude_v == 0.4 and record.period_s == PERIOD
     assert record.held_v == pytest.approx(np.interp(record.latch_times, time, held), abs=1e-6)
     assert record.held_v.size == 4
+
+
+def test_held_record_starts_after_the_settling_cycles(tmp_path):
+    # The held output steps by 10 mV 1 ns after each clock fall, between the sampling and latch edges,
+    # so each latch edge reads its own cycle's index and each sampling edge the one before.
+    def staircase(time):
+        return 0.01 * np.floor((time - CLOCK_FALL - 1e-9) / PERIOD)
+
+    write_held_run(tmp_path, cycles=4, wave=staircase)
+    print("reading a held record whose output steps once a cycle")
+    record = read_held(tmp_path, tmp_path / "held.log", samples=4)
+    starts = CLOCK_FALL + PERIOD * np.arange(2, 6)
+    assert record.first_clock_fall_s == pytest.approx(CLOCK_FALL + 2 * PERIOD, abs=1e-15)
+    assert record.sample_times == pytest.approx(starts + 0.12e-9, abs=1e-15)
+    assert record.latch_times == pytest.approx(starts + PERIOD / 2 + 0.1e-9, abs=1e-15)
+    assert record.held_v[0] == pytest.approx(0.02, abs=1e-9)
+    assert record.held_v == pytest.approx([0.02, 0.03, 0.04, 0.05], abs=1e-9)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -261,6 +328,14 @@ def test_held_record_refuses_a_garbled_waveform(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     print("reading a held record with a garbled row")
     with pytest.raises(MeasurementError):
+        read_held(tmp_path, tmp_path / "held.log", samples=4)
+
+
+def test_held_record_without_its_waveform_fails(tmp_path):
+    write_held_run(tmp_path)
+    (tmp_path / "held.txt").unlink()
+    print("reading a held run whose waveform file is missing")
+    with pytest.raises(MeasurementError, match="no such file"):
         read_held(tmp_path, tmp_path / "held.log", samples=4)
 
 
