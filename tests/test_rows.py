@@ -75,3 +75,12 @@ def test_a_garbled_value_fails(tmp_path):
 def test_a_missing_values_file_fails(tmp_path):
     with pytest.raises(rows.RowsError):
         rows.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("value, text", [
+    (0.01234, "0.0123"), (0.1234, "0.123"), (1.234, "1.23"), (23.47, "23.5"), (-23.47, "-23.5"), (99.94, "99.9"),
+    (100.4, "100"), (234.7, "235"), (999.7, "1000"), (2347.4, "2347"), (-2347.4, "-2347"), (float("inf"), "inf"),
+])
+def test_values_keep_three_figures_below_100_and_whole_numbers_above(value, text):
+    print(f"printing {value!r}")
+    assert rows.number(value) == text
