@@ -135,6 +135,21 @@ def test_no_logic_level_raises(level):
         decide([level], VDD)
 
 
+@pytest.mark.parametrize("share", [1 / 3, 2 / 3, 0.31, 0.69, 1.11, -0.11, float("nan")])
+def test_a_level_between_the_logic_bands_is_no_decision(share):
+    print(f"deciding a q level at {share:.3f} of vdd")
+    with pytest.raises(OutputError, match="no logic level"):
+        decide([VDD, share * VDD, 0.0], VDD)
+
+
+@pytest.mark.parametrize("share, decision", [(0.29, False), (0.05, False), (-0.09, False), (0.71, True), (0.95, True),
+                                             (1.09, True)])
+def test_a_level_inside_a_logic_band_is_a_decision(share, decision):
+    print(f"deciding a q level at {share:.2f} of vdd")
+    assert decide([share * VDD, VDD, 0.0], VDD) == [decision, True, False]
+    assert decide([0.0, share * VDD, VDD], VDD) == [False, decision, True]
+
+
 @pytest.mark.parametrize("trial", [1, 2, 7])
 def test_each_trial_reads_its_own_cycle_after_the_latch_edge(trial):
     commands = statics.trial_commands(COMMON_MODE, [1.0, -2.0], [3, 9], trial, 7)
