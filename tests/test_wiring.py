@@ -22,6 +22,16 @@ def test_plates_come_out_up_to_the_wiring_between_their_nets():
     assert result["wiring"] - result["plate_total"] == pytest.approx(4.1)
 
 
+def test_each_pair_keeps_its_wiring_less_its_plates():
+    # hold-vss: 10 fF less 8.4 fF of plates; hold-out: 2 + 1 fF, written in both orders, less 3 fF; in-vss: no plates
+    pairs = wiring.summary(TINY)["pairs"]
+    print(f"pairs with the plates out: {pairs}")
+    assert sorted(pairs) == [("hold", "out"), ("hold", "vss"), ("in", "vss")]
+    assert pairs[("hold", "vss")] == pytest.approx(1.6)
+    assert pairs[("hold", "out")] == pytest.approx(0.0, abs=1e-12)
+    assert pairs[("in", "vss")] == pytest.approx(2.5)
+
+
 def test_the_dummy_diffusion_given_twice_is_what_the_other_terminals_share():
     # X1 holds the whole 4 um2 and 26 um of hold; X0, X1 and X2 list 3 um2 and 18 um of it again
     area, perimeter, _ = wiring.summary(TINY)["dummies"]["hold"]
@@ -61,3 +71,40 @@ def test_main_prints_each_figure(capsys):
     assert "mim_plate_ff = 11.40" in printed
     assert "wiring_without_plates_ff = 4.10" in printed
     assert "dummy_diffusion_ff_hold = 3.94" in printed
+    pairs = [line for line in printed.splitlines() if line.startswith("wiring between")]
+    assert pairs == ["wiring between in and vss, plates out: 2.50 fF",
+                     "wiring between hold and vss, plates out: 1.60 fF",
+                     "wiring between hold and out, plates out: 0.00 fF"]
+
+
+def test_main_lists_the_largest_pair_first_whatever_the_order_of_the_capacitors(tmp_path, capsys):
+    lines = TINY.read_text().splitlines()
+    capacitors = [line for line in lines if line.startswith("Cw")]
+    path = tmp_path / "reversed.spice"
+    path.write_text("\n".join([line for line in lines if not line.startswith("Cw")][:-1] + capacitors[::-1]
+                              + [lines[-1]]) + "\n")
+    assert wiring.main([str(path)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    pairs = [line for line in printed.splitlines() if line.startswith("wiring between")]
+    assert pairs == ["wiring between in and vss, plates out: 2.50 fF",
+                     "wiring between hold and vss, plates out: 1.60 fF",
+                     "wiring between hold and out, plates out: 0.00 fF"]
+
+
+@pytest.mark.parametrize("old, new", [("Cw3 in vss 2.5f", "Cw3 in vss 2.5q"), ("Cw3 in vss 2.5f", "Cw3 in vss"),
+                                      ("X3 hold vss sky130_fd_pr__cap_mim_m3_1 l=6 w=6",
+                                       "X3 hold vss sky130_fd_pr__cap_mim_m3_1 l=6 w=six")])
+def test_main_fails_on_a_garbled_netlist(tmp_path, capsys, old, new):
+    path = tmp_path / "garbled.spice"
+    text = TINY.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    print(f"reading the netlist with {old!r} made {new!r}")
+    assert wiring.main([str(path)]) == 1
+    assert "wiring:" in capsys.readouterr().err
+
+
+def test_main_fails_on_a_missing_netlist(tmp_path, capsys):
+    assert wiring.main([str(tmp_path / "missing.spice")]) == 1
+    assert "wiring:" in capsys.readouterr().err
