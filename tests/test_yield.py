@@ -1,5 +1,7 @@
 """Tests of the yield report."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -15,7 +17,8 @@ def sample(folder, number, dnl, inl, offsets):
 
 
 def test_the_report_counts_samples_inside_each_limit(tmp_path):
-    offsets = np.array([[-4.0] * 15, [4.0] * 15, [0.0] * 15])
+    # channel k has a sigma of k/2 mV, so channel 8 gives 4 mV and its neighbours 3.5 and 4.5 mV
+    offsets = np.outer([-1.0, 1.0, 0.0], 0.5 * np.arange(1, 16))
     for number, (dnl, inl) in enumerate([(0.2, 0.1), (0.7, 0.3), (0.3, 0.55)], 1):
         sample(tmp_path, number, dnl, inl, offsets[number - 1])
     samples, failures = yield_report.read_samples(tmp_path)
@@ -45,3 +48,43 @@ def test_a_sample_without_figures_is_listed_as_a_failure(tmp_path):
 def test_a_folder_without_samples_fails(tmp_path):
     with pytest.raises(MeasurementError):
         yield_report.read_samples(tmp_path)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_each_channel_keeps_its_own_sigma(tmp_path, order):
+    # channel k has a sigma of k mV, or of 16 - k mV, so channel 8 gives 8 mV either way and its neighbours 7 and 9
+    scales = np.arange(1.0, 16.0) if order == "rising" else np.arange(15.0, 0.0, -1.0)
+    for number, base in enumerate([-1.0, 1.0, 0.0], 1):
+        sample(tmp_path, number, 0.2, 0.1, base * scales)
+    samples, failures = yield_report.read_samples(tmp_path)
+    summary = yield_report.summarize(samples)
+    print(f"{order}: channel 8 {summary['offset_sigma_8']:.3f} mV, least {summary['offset_sigma_least']:.3f}, "
+          f"greatest {summary['offset_sigma_greatest']:.3f}, pooled {summary['offset_sigma_pooled']:.3f}")
+    assert not failures
+    assert summary["offset_sigma_8"] == pytest.approx(8.0)
+    assert summary["offset_sigma_least"] == pytest.approx(1.0)
+    assert summary["offset_sigma_greatest"] == pytest.approx(15.0)
+    assert summary["offset_sigma_pooled"] == pytest.approx(np.sqrt(np.mean(np.arange(1, 16) ** 2)))
+    text = yield_report.report(summary, samples, failures, "make yield", "yield.png")
+    assert re.search(r"Offset sigma, channel 8 +8\.00 mV", text)
+    assert "1.00 to 15.00 mV" in text
+
+
+@pytest.mark.parametrize("line", ["", "offset_mv_8 = nan\n", "offset_mv_8 = high\n"])
+def test_a_sample_with_a_missing_or_garbled_offset_is_a_failure(tmp_path, line):
+    sample(tmp_path, 1, 0.2, 0.1, np.arange(1.0, 16.0))
+    sample(tmp_path, 2, 0.3, 0.2, -np.arange(1.0, 16.0))
+    sample(tmp_path, 3, 0.3, 0.2, np.zeros(15))
+    path = tmp_path / "typical_sample_2" / "command.log"
+    path.write_text(path.read_text().replace("offset_mv_8 = -8.0\n", line))
+    print(f"reading sample 2 with its channel 8 offset line made {line!r}")
+    samples, failures = yield_report.read_samples(tmp_path)
+    assert sorted(samples) == [1, 3]
+    assert failures == {2: "printed no offset_mv_8"}
+
+
+def test_a_single_usable_sample_fails(tmp_path):
+    sample(tmp_path, 1, 0.2, 0.1, np.arange(1.0, 16.0))
+    samples, _ = yield_report.read_samples(tmp_path)
+    with pytest.raises(MeasurementError, match="sigma"):
+        yield_report.summarize(samples)
