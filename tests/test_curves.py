@@ -188,6 +188,30 @@ def test_crossing_interpolates():
     assert np.isnan(curves.crossing(jitters, [25.0, 24.0, 23.0, 22.0]))
 
 
+@pytest.mark.parametrize("sndr, expected", [
+    ([25.0, 23.0, 22.0, 18.0], 2.25),
+    ([25.0, 19.0, 23.0, 17.0], 2 / 3),
+    ([25.0, 22.0, 19.0, 23.0], 4 / 3),
+    ([24.0, 21.0, 20.0, 19.0], 1.0),
+])
+def test_crossing_takes_the_first_fall_through_the_level(sndr, expected):
+    print(f"crossing 21 dB on {sndr}")
+    assert curves.crossing(np.array([0.0, 1.0, 2.0, 3.0]), sndr) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("sndr", [[19.0, 18.0, 17.0, 16.0], [20.0, 23.0, 22.0, 19.0], [21.0, 20.0, 19.0, 18.0]])
+def test_a_curve_that_starts_at_or_below_the_level_has_no_crossing(sndr):
+    # The crossing lies somewhere before the first jitter, so it is given as NaN and never wrapped to the last.
+    print(f"crossing 21 dB on {sndr}")
+    assert np.isnan(curves.crossing(np.array([10.0, 11.0, 12.0, 13.0]) * 1e-12, sndr))
+
+
+@pytest.mark.parametrize("sndr", [[float("nan"), 23.0, 19.0, 17.0], [25.0, float("nan"), 19.0, 17.0]])
+def test_a_curve_with_a_missing_point_before_its_crossing_gives_no_crossing(sndr):
+    print(f"crossing 21 dB on {sndr}")
+    assert np.isnan(curves.crossing(np.array([0.0, 1.0, 2.0, 3.0]), sndr))
+
+
 def test_the_ideal_curve_crosses_at_the_ideal_bound(monkeypatch):
     monkeypatch.setattr(curves, "JITTERS_S", np.arange(10e-12, 20.5e-12, 1e-12))
     model = curves.read_model(CASE)
