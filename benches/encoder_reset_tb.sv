@@ -53,11 +53,13 @@ module encoder_reset_tb;
         end
 
         // Release with known inputs
+        // The reset synchronizer holds the registers for two edges, so the
+        // checks run two edges past the first code that reaches D.
         t = 15'h007f;
         #1.0;
         rst_n = 1'b1;
         $display("reset test: released, t at level 7");
-        repeat (3) begin
+        repeat (6) begin
             #(PERIOD_NS / 2 - 1.0) clk = 1'b1;
             #0.5;
             check("after release");

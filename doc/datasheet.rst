@@ -146,6 +146,6 @@ The track-and-hold core is drawn by ``layout/tha.py`` with klayout.db, 55.43 by 
 Encoder
 -------
 
-The encoder registers t[15:1] on enc_clk's rising edge (CLK's falling edge), corrects single bubbles with a three-input majority, marks the top set bit, and converts it through Gray code to binary into an output register. RST_N clears both registers. Its Icarus testbench checks every thermometer level, every single bubble and a reset in the middle of a run against a reference model of its own, and its reset test checks that no output is unknown after reset.
+The encoder registers t[15:1] on enc_clk's rising edge (CLK's falling edge), corrects single bubbles with a three-input majority, marks the top set bit, and converts it through Gray code to binary into an output register. A word whose corrected form is a clean thermometer gives its number of ones. Two or more bubbles close together can leave more than one set bit with a clear bit above it after the correction. Every such bit is marked, and the code is the binary form of the OR of the marks' Gray codes, which need not lie near any of them. For example, bits 1 to 3 and 7 to 9 set give Gray 0010 OR 1101, which is code 10. The converter model encodes every word in the same way. RST_N clears both registers at once. A two-flop synchronizer releases them on the second rising edge of enc_clk after RST_N rises, so D stays 0 until the fourth rising edge after the release. The Icarus testbench checks all 32768 words of t[15:1] against a table of the model's codes, besides every level, every single bubble and a reset in the middle of a run at level 15. The reset test checks that no output is unknown after reset. An unknown register bit reaches D in simulation, because each mark gates its Gray code with AND instead of selecting it.
 
-``squall/encoder_flow.py`` takes ``rtl/encoder.sv`` through the stock OpenROAD flow for sky130_fd_sc_hd with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty views, a 5 % derate, t[15:1] launched by enc_clk's falling edge 0.15 to 1.25 ns late (the converter measures 0.18 to 0.58 ns over its corners), and D read 2.5 ns after enc_clk's rising edge. The routed block has 0.58 ns of setup slack, 0.45 ns of hold slack and no routing violation.
+``squall/encoder_flow.py`` takes ``rtl/encoder.sv`` through the stock OpenROAD flow for sky130_fd_sc_hd with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty views, a 5 % derate, t[15:1] launched by enc_clk's falling edge 0.15 to 1.25 ns late, and D read 2.5 ns after enc_clk's rising edge. The converter's rows latch_delay_min and latch_delay_max hold every corner inside that input window. RST_N reaches only the synchronizer, with a bound of one period and no removal check, and the synchronizer's output is timed with recovery and removal at every other register. The flow keeps sky130_fd_sc_hd__clkdlybuf4s15_1 out, because its own GDS breaks licon.8a. The script times the routed block at both corners in an OpenROAD session of its own, and checks that the session and the flow's final report read exactly the Liberty files that ``flow/encoder/config.mk`` names. Its setup slack is the worst of setup, recovery and the output checks, and its hold slack the worst of hold, removal and the output checks. Its routing violations are the router's with the nets of the last antenna check added, and it runs Magic's DRC with the kit's full rules on ``6_final.gds``. The figures are those of the rows encoder_setup_slack, encoder_hold_slack, encoder_route and encoder_drc.

@@ -22,6 +22,11 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# Cells kept out
+# The GDS of clkdlybuf4s15_1 carries licon.8a errors of its own, which the
+# router does not see and Magic's DRC of the routed block does.
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1
+
 # Floorplan and placement
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60

@@ -3,9 +3,8 @@
 current_design encoder
 
 # Latch delays in ns
-# The converter runs measured 0.18 ns (fast) to 0.58 ns (slow) from lat's
-# rising edge to a t bit's change. The rows latch_delay_min and
-# latch_delay_max of the converter bench hold every corner inside these two.
+# The window from lat's rising edge to a t bit's change. The converter's rows
+# latch_delay_min and latch_delay_max hold every corner inside it.
 set latch_delay_min 0.15
 set latch_delay_max 1.25
 
@@ -23,8 +22,13 @@ set_input_delay -clock enc_clk -clock_fall -min $latch_delay_min [get_ports {t[*
 set_input_delay -clock enc_clk -clock_fall -max $latch_delay_max [get_ports {t[*]}]
 
 # Asynchronous reset
-# rst_n comes from outside with no relation to enc_clk, so its paths are not timed.
-set_false_path -from [get_ports rst_n]
+# rst_n has no relation to enc_clk and reaches only the reset synchronizer,
+# whose second stage absorbs a release at any time. Its path is bounded to
+# one period and has no removal check. The synchronizer's output is timed
+# against enc_clk, with recovery and removal at every other register.
+set_input_delay -clock enc_clk 0 [get_ports rst_n]
+set_max_delay -ignore_clock_latency -from [get_ports rst_n] 5.0
+set_false_path -hold -from [get_ports rst_n]
 
 # Output code
 # The converter reads D 2.5 ns after enc_clk's rising edge.
