@@ -35,9 +35,13 @@ rtrkb trkb_drive trk_b 50
 vlat lat_drive 0 {vdd}
 rlat lat_drive lat 50
 
+* hold the preamp outputs shorted, as prst_b is while trk is high
+vprst prst_drive 0 0
+rprst prst_drive prst_b 50
+
 xdut inp inn outp outn trk trk_b vbp vdd_tha vss tha
 xbias ibias vbp vdd_bias vss bias
-xload outp outn vrefn vrefp ibias lat vdd vss tha_load
+xload outp outn vrefn vrefp ibias lat prst_b vdd vss tha_load
 
 * copy one finger of each probed device
 * An extracted tha has one device per finger under new names, so its devices cannot be probed.

@@ -41,39 +41,43 @@ xladder t0 t16 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss ladder
 vclk clk_src 0 0
 rclk clk_src clk 50
 
+* hold the preamp outputs released, as in hold
+vprst prst_src 0 {vdd}
+rprst prst_src prst_b 50
+
 * load the follower with 15 channels and the two dummies
-xpre1 outp outn t1 t15 pp1 pn1 ibias vddpre vss preamp
+xpre1 outp outn t1 t15 pp1 pn1 prst_b ibias vddpre vss preamp
 xlat1 pp1 pn1 clk q1 vdd vss latch
-xpre2 outp outn t2 t14 pp2 pn2 ibias vddpre vss preamp
+xpre2 outp outn t2 t14 pp2 pn2 prst_b ibias vddpre vss preamp
 xlat2 pp2 pn2 clk q2 vdd vss latch
-xpre3 outp outn t3 t13 pp3 pn3 ibias vddpre vss preamp
+xpre3 outp outn t3 t13 pp3 pn3 prst_b ibias vddpre vss preamp
 xlat3 pp3 pn3 clk q3 vdd vss latch
-xpre4 outp outn t4 t12 pp4 pn4 ibias vddpre vss preamp
+xpre4 outp outn t4 t12 pp4 pn4 prst_b ibias vddpre vss preamp
 xlat4 pp4 pn4 clk q4 vdd vss latch
-xpre5 outp outn t5 t11 pp5 pn5 ibias vddpre vss preamp
+xpre5 outp outn t5 t11 pp5 pn5 prst_b ibias vddpre vss preamp
 xlat5 pp5 pn5 clk q5 vdd vss latch
-xpre6 outp outn t6 t10 pp6 pn6 ibias vddpre vss preamp
+xpre6 outp outn t6 t10 pp6 pn6 prst_b ibias vddpre vss preamp
 xlat6 pp6 pn6 clk q6 vdd vss latch
-xpre7 outp outn t7 t9 pp7 pn7 ibias vddpre vss preamp
+xpre7 outp outn t7 t9 pp7 pn7 prst_b ibias vddpre vss preamp
 xlat7 pp7 pn7 clk q7 vdd vss latch
-xpre8 outp outn t8 t8 pp8 pn8 ibias vddpre vss preamp
+xpre8 outp outn t8 t8 pp8 pn8 prst_b ibias vddpre vss preamp
 xlat8 pp8 pn8 clk q8 vdd vss latch
-xpre9 outp outn t9 t7 pp9 pn9 ibias vddpre vss preamp
+xpre9 outp outn t9 t7 pp9 pn9 prst_b ibias vddpre vss preamp
 xlat9 pp9 pn9 clk q9 vdd vss latch
-xpre10 outp outn t10 t6 pp10 pn10 ibias vddpre vss preamp
+xpre10 outp outn t10 t6 pp10 pn10 prst_b ibias vddpre vss preamp
 xlat10 pp10 pn10 clk q10 vdd vss latch
-xpre11 outp outn t11 t5 pp11 pn11 ibias vddpre vss preamp
+xpre11 outp outn t11 t5 pp11 pn11 prst_b ibias vddpre vss preamp
 xlat11 pp11 pn11 clk q11 vdd vss latch
-xpre12 outp outn t12 t4 pp12 pn12 ibias vddpre vss preamp
+xpre12 outp outn t12 t4 pp12 pn12 prst_b ibias vddpre vss preamp
 xlat12 pp12 pn12 clk q12 vdd vss latch
-xpre13 outp outn t13 t3 pp13 pn13 ibias vddpre vss preamp
+xpre13 outp outn t13 t3 pp13 pn13 prst_b ibias vddpre vss preamp
 xlat13 pp13 pn13 clk q13 vdd vss latch
-xpre14 outp outn t14 t2 pp14 pn14 ibias vddpre vss preamp
+xpre14 outp outn t14 t2 pp14 pn14 prst_b ibias vddpre vss preamp
 xlat14 pp14 pn14 clk q14 vdd vss latch
-xpre15 outp outn t15 t1 pp15 pn15 ibias vddpre vss preamp
+xpre15 outp outn t15 t1 pp15 pn15 prst_b ibias vddpre vss preamp
 xlat15 pp15 pn15 clk q15 vdd vss latch
-xdummy0 outp outn t0 t16 pp0 pn0 ibias vddpre vss preamp
-xdummy16 outp outn t16 t0 pp16 pn16 ibias vddpre vss preamp
+xdummy0 outp outn t0 t16 pp0 pn0 prst_b ibias vddpre vss preamp
+xdummy16 outp outn t16 t0 pp16 pn16 prst_b ibias vddpre vss preamp
 cwire_outp outp vss 40f  $ estimated wire along the preamp array
 cwire_outn outn vss 40f  $ estimated wire along the preamp array
 cwire_pp0 pp0 pn0 5f  $ estimated wire, stands in for a latch input

@@ -29,10 +29,10 @@ vinn sign 0 {vcm_in - full_scale}
 rsrcp sigp inp 50
 rsrcn sign inn 50
 
-xclkgen clk trk trk_b lat enc_clk vdd vss clkgen
+xclkgen clk trk trk_b lat enc_clk prst_b vdd vss clkgen
 xdut inp inn outp outn trk trk_b vbp vdd vss tha
 xbias ibias vbp vdd vss bias
-xload outp outn vrefn vrefp ibias lat vdd vss tha_load
+xload outp outn vrefn vrefp ibias lat prst_b vdd vss tha_load
 
 .options klu
 .save v(outp) v(outn) v(xdut.wellp) v(xdut.welln) v(trk) v(vdd) v(inp) v(inn)

@@ -32,10 +32,10 @@ vtonen tonen 0 sin(0 {-full_scale} 810meg 0 0 0)
 rsrcp sigp inp 50
 rsrcn sign inn 50
 
-xclkgen clk trk trk_b lat enc_clk vdd vss clkgen
+xclkgen clk trk trk_b lat enc_clk prst_b vdd vss clkgen
 xdut inp inn outp outn trk trk_b vbp vdd_tha vss tha
 xbias ibias vbp vdd vss bias
-xload outp outn vrefn vrefp ibias lat vdd vss tha_load
+xload outp outn vrefn vrefp ibias lat prst_b vdd vss tha_load
 
 * Bound the truncation error rather than the step, as in the tha bench.
 .options klu trtol=1
@@ -58,9 +58,11 @@ end
 
 * describe the tone and the record from their sources
 let tone_hz = @vtonep[sin][2]
+let tone_amplitude_v = @vtonep[sin][1] - @vtonen[sin][1]
 let period_ns = 1e9*period
 let read_delay_ns = 1e9*read_delay
 print tone_hz
+print tone_amplitude_v
 print period_ns
 print samples
 print read_delay_ns

@@ -1,6 +1,6 @@
 * Sample clock generator
 
-.subckt clkgen clk trk trk_b lat enc_clk vdd vss
+.subckt clkgen clk trk trk_b lat enc_clk prst_b vdd vss
 
 * delayed clock
 * The RC sets most of the 0.9 ns so that the delay follows the poly and MIM corners rather than the gate corners.
@@ -33,6 +33,18 @@ xtrkb_nand_pb trk_b clk_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.
 xtrkb_nand_na trk_b clk trkb_nand_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ series pair turns the dummies off
 xtrkb_nand_nb trkb_nand_mid clk_delayed vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ series pair turns the dummies off
 
+* preamp reset
+* prst_b repeats the track gate through its own NAND, so that trk's sampling edge keeps its load.
+* The extra inverter puts the release one stage after trk's fall.
+xprst_nand_pa prst_nand clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ release edge, about trk's delay
+xprst_nand_pb prst_nand clk_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ reset start is not critical
+xprst_nand_na prst_nand clk prst_nand_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, reset start only
+xprst_nand_nb prst_nand_mid clk_delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, reset start only
+xprst_inv1_n prst prst_nand vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 $ fan-out about 3
+xprst_inv1_p prst prst_nand vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fan-out about 3
+xprst_drv_n prst_b prst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ reset start is not critical
+xprst_drv_p prst_b prst vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ release of 17 switch gates and their wire, about 200 fF
+
 * latch clock
 xlat_inv1_n lat_b clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ fan-out about 3.5
 xlat_inv1_p lat_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ fan-out about 3.5
@@ -48,5 +60,6 @@ cwire_trk trk vss 20f
 cwire_trk_b trk_b vss 15f
 cwire_lat lat vss 50f
 cwire_enc_clk enc_clk vss 20f
+cwire_prst_b prst_b vss 30f
 
 .ends clkgen

@@ -10,7 +10,7 @@
 
 * bias and clocks
 xbias ibias vbp vdd vss bias
-xclkgen clk trk trk_b lat enc_clk vdd vss clkgen
+xclkgen clk trk trk_b lat enc_clk prst_b vdd vss clkgen
 
 * track-and-hold
 xtha inp inn outp outn trk trk_b vbp vdd vss tha
@@ -19,23 +19,23 @@ xtha inp inn outp outn trk trk_b vbp vdd vss tha
 xladder vrefn vrefp r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 vss ladder
 
 * preamplifiers, pair A on tap k and pair B on tap 16-k
-xpre0 outp outn vrefn vrefp pre0p pre0n ibias vdd vss preamp  $ dummy, end of the ladder
-xpre1 outp outn r1 r15 pre1p pre1n ibias vdd vss preamp
-xpre2 outp outn r2 r14 pre2p pre2n ibias vdd vss preamp
-xpre3 outp outn r3 r13 pre3p pre3n ibias vdd vss preamp
-xpre4 outp outn r4 r12 pre4p pre4n ibias vdd vss preamp
-xpre5 outp outn r5 r11 pre5p pre5n ibias vdd vss preamp
-xpre6 outp outn r6 r10 pre6p pre6n ibias vdd vss preamp
-xpre7 outp outn r7 r9 pre7p pre7n ibias vdd vss preamp
-xpre8 outp outn r8 r8 pre8p pre8n ibias vdd vss preamp
-xpre9 outp outn r9 r7 pre9p pre9n ibias vdd vss preamp
-xpre10 outp outn r10 r6 pre10p pre10n ibias vdd vss preamp
-xpre11 outp outn r11 r5 pre11p pre11n ibias vdd vss preamp
-xpre12 outp outn r12 r4 pre12p pre12n ibias vdd vss preamp
-xpre13 outp outn r13 r3 pre13p pre13n ibias vdd vss preamp
-xpre14 outp outn r14 r2 pre14p pre14n ibias vdd vss preamp
-xpre15 outp outn r15 r1 pre15p pre15n ibias vdd vss preamp
-xpre16 outp outn vrefp vrefn pre16p pre16n ibias vdd vss preamp  $ dummy, end of the ladder
+xpre0 outp outn vrefn vrefp pre0p pre0n prst_b ibias vdd vss preamp  $ dummy, end of the ladder
+xpre1 outp outn r1 r15 pre1p pre1n prst_b ibias vdd vss preamp
+xpre2 outp outn r2 r14 pre2p pre2n prst_b ibias vdd vss preamp
+xpre3 outp outn r3 r13 pre3p pre3n prst_b ibias vdd vss preamp
+xpre4 outp outn r4 r12 pre4p pre4n prst_b ibias vdd vss preamp
+xpre5 outp outn r5 r11 pre5p pre5n prst_b ibias vdd vss preamp
+xpre6 outp outn r6 r10 pre6p pre6n prst_b ibias vdd vss preamp
+xpre7 outp outn r7 r9 pre7p pre7n prst_b ibias vdd vss preamp
+xpre8 outp outn r8 r8 pre8p pre8n prst_b ibias vdd vss preamp
+xpre9 outp outn r9 r7 pre9p pre9n prst_b ibias vdd vss preamp
+xpre10 outp outn r10 r6 pre10p pre10n prst_b ibias vdd vss preamp
+xpre11 outp outn r11 r5 pre11p pre11n prst_b ibias vdd vss preamp
+xpre12 outp outn r12 r4 pre12p pre12n prst_b ibias vdd vss preamp
+xpre13 outp outn r13 r3 pre13p pre13n prst_b ibias vdd vss preamp
+xpre14 outp outn r14 r2 pre14p pre14n prst_b ibias vdd vss preamp
+xpre15 outp outn r15 r1 pre15p pre15n prst_b ibias vdd vss preamp
+xpre16 outp outn vrefp vrefn pre16p pre16n prst_b ibias vdd vss preamp  $ dummy, end of the ladder
 cwire_outp outp vss 40f  $ estimated wire along the preamp array
 cwire_outn outn vss 40f  $ estimated wire along the preamp array
 cwire_pre0 pre0p pre0n 5f  $ estimated wire, stands in for a latch input

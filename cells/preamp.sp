@@ -1,5 +1,5 @@
 * Flash preamplifier
-.subckt preamp inp inn refa refb outp outn vbn vdd vss
+.subckt preamp inp inn refa refb outp outn prst_b vbn vdd vss
 
 * pair A, inp against refa
 * The pairs are degenerated, so that their transconductance is set by Rs and hardly by the tail
@@ -24,13 +24,23 @@ Xtrefb srefb vt vss vss sky130_fd_pr__nfet_01v8 w=90 l=1.1 nf=1 ad=26.1 as=26.1 
 * The tails take their gate from a local diode instead of vbn: mirrored from vbn
 * directly they need 0.2 V or more, and the low-tap sources sit near 0.15 V at the fast corner.
 Xbn pb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, half of the W=4 bias diode
-Xbp pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide enough to leave Xbn 0.5 V at slow
-Xbp2 vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 7.5 uA into the diode
+Xbp pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32 $ L 1 for matching, leaves Xbn 0.4 V at slow
+Xbp2 vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=2 ad=1.305 as=2.61 pd=10.16 ps=20.32 $ 7.5 uA into the diode; the tail current sets the output common mode through the loads
 Xbd vt vt vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1.1 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ quarter of a tail, same density
 
 * loads
-Xloadp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=48.5 $ 11.45 kohm with its heads, output tau near 0.3 ns, gain 1.42 at fast
-Xloadn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=48.5 $ as Xloadp
+Xloadp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=65.1 $ 15.3 kohm with its heads, gain 1.82 to 2.19 over the corners and crossings
+Xloadn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=65.1 $ as Xloadp
+
+* bleeders
+* They carry a third of each output's 60 uA, so that the larger loads leave the latch inputs near 1 V at slow,
+* where the StrongARM slows sharply below 0.8 V.
+Xbleedp outp pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=26.32 ps=52.64 $ 20 uA, mirrored from Xbp
+Xbleedn outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=26.32 ps=52.64 $ as Xbleedp
+
+* output reset
+* A PMOS switch, because the outputs sit near vdd - 0.7 V, where an NMOS gate at vdd hardly conducts at slow.
+Xreset outp prst_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shorts the outputs while the track-and-hold tracks
 
 * estimated wire
 cwire_outp outp vss 3f

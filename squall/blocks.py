@@ -127,9 +127,9 @@ def held_deck(header, netlist, samples=SAMPLES):
               f"vtonen tonen 0 sin(0 {-PEAK_V} {TONE_HZ:.7g} 0 0 0)",
               f"rsrcp inp_source inp {SOURCE_OHMS}", f"rsrcn inn_source inn {SOURCE_OHMS}", ""]
     lines += ["* clocks, track-and-hold and its comparator array",
-              "xclkgen clk trk trk_b lat enc_clk vdd vss clkgen",
+              "xclkgen clk trk trk_b lat enc_clk prst_b vdd vss clkgen",
               "xtha inp inn outp outn trk trk_b vbp vdd vss tha",
-              "xload outp outn vrefn vrefp ibias lat vdd vss tha_load", ""]
+              "xload outp outn vrefn vrefp ibias lat prst_b vdd vss tha_load", ""]
     lines += [".options klu trtol=1", ".save " + " ".join(HELD_VECTORS), ""]
     lines += [".control", f"tran 10p {stop_ns:g}n 0 50p", ""]
     lines += ["* describe the stimulus from the sources",
@@ -222,12 +222,12 @@ def noise_deck(header, netlist, start_hz=NOISE_START_HZ, stop_hz=NOISE_STOP_HZ,
     lines = deck_start(header, netlist, "Track-and-hold noise for the model")
     lines += ["* switches in track", f"vtrk trk_source 0 {{vdd}}", f"rtrk trk_source trk {SOURCE_OHMS}",
               "vtrk_b trk_b_source 0 0", f"rtrk_b trk_b_source trk_b {SOURCE_OHMS}", ""]
-    lines += ["* latches in reset", "vlat lat 0 0", ""]
+    lines += ["* latches in reset, preamp outputs shorted as in track", "vlat lat 0 0", "vprst prst_b 0 0", ""]
     lines += ["* inputs at the common mode", f"vinp inp_source 0 dc {INPUT_COMMON_MODE} ac 1",
               f"rinp inp_source inp {SOURCE_OHMS}", f"vinn inn_source 0 dc {INPUT_COMMON_MODE}",
               f"rinn inn_source inn {SOURCE_OHMS}", ""]
     lines += ["* track-and-hold and its comparator array", "xtha inp inn outp outn trk trk_b vbp vdd vss tha",
-              "xload outp outn vrefn vrefp ibias lat vdd vss tha_load", ""]
+              "xload outp outn vrefn vrefp ibias lat prst_b vdd vss tha_load", ""]
     # KLU gives wrong noise, so the sparse solver is named. Plain Newton steps never reach the preamps' operating point.
     lines += [".options sparse noopiter", ""]
     sweep = f"vinp dec {points_per_decade} {start_hz:g} {stop_hz:g} 1"
@@ -236,7 +236,7 @@ def noise_deck(header, netlist, start_hz=NOISE_START_HZ, stop_hz=NOISE_STOP_HZ,
               "wrdata noise_track.txt onoise_spectrum", ""]
     # A second noise analysis with another output crashes ngspice unless the circuit is reset first.
     lines += ["* follower noise at the outputs in hold", "reset", "let supply = @vdd[dc]", "alter vtrk dc = 0",
-              "alter vtrk_b dc = $&supply", f"noise v(outp, outn) {sweep}", "print all > noise_hold_devices.txt",
+              "alter vtrk_b dc = $&supply", "alter vprst dc = $&supply", f"noise v(outp, outn) {sweep}", "print all > noise_hold_devices.txt",
               "setplot noise3", "wrdata noise_hold.txt onoise_spectrum", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from .model import worst_linearity
 from .settling import settle_time
-from .spectrum import sfdr_db, sndr_db
+from .spectrum import sfdr_db, sndr_db, tone_amplitude
 from .waves import MeasurementError, need, read_figures, read_wrdata, sample_at
 
 LATENCY_CYCLES = 2
@@ -199,6 +199,8 @@ def converter(folder, figures):
     latency = match_latency(quantize(at_latch), codes_read)
     results = {
         "sndr_db": sndr,
+        "code_min": int(codes.min()),
+        "code_max": int(codes.max()),
         "latency_cycles": latency,
         "code_error_mv": code_error_mv(at_latch, codes_read, latency),
         "settling_error_mv": 1e3 * max(errors),
@@ -242,7 +244,11 @@ def tha(folder, figures):
     time, waves = read_wrdata(folder / "held.txt", THA_VECTORS, header=True)
     instants = record_instants(figures, need(figures, "read_delay_ns"))
     held = sample_at(time, waves["v(outp)"] - waves["v(outn)"], instants)
-    return {"sfdr_db": sfdr_db(held, signal_bin(figures))}
+    tone_bin = signal_bin(figures)
+    source = need(figures, "tone_amplitude_v")
+    if source <= 0:
+        raise MeasurementError(f"a source tone of {source:g} V gives no held gain")
+    return {"sfdr_db": sfdr_db(held, tone_bin), "held_gain": tone_amplitude(held, tone_bin) / source}
 
 
 def startup(folder, figures):

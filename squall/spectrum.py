@@ -40,6 +40,12 @@ def sndr_db(samples, signal_bin):
     return float(10 * np.log10(signal / rest))
 
 
+def tone_amplitude(samples, signal_bin):
+    """Peak amplitude of the tone in its bin of a coherent record."""
+    power = power_spectrum(samples)
+    return float(np.sqrt(2 * _signal(power, signal_bin)) / len(samples))
+
+
 def sfdr_db(samples, signal_bin):
     """Spurious-free dynamic range of a coherent record, against its largest other bin."""
     power = power_spectrum(samples)

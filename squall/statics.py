@@ -24,6 +24,8 @@ REFERENCE_OHMS = 10
 CYCLE_NS = 4.5
 CLOCK_RISE_NS = 2.5
 READ_AT_NS = 4.4
+# The preamp outputs are shorted from where trk would rise to the cycle's end, 2.5 ns before the latch edge.
+RESET_FALL_NS = 3.4
 # both follower outputs must lie in this window above the input and below the supply, in V
 FOLLOWER_HEADROOM = 0.2
 FOLLOWER_IMBALANCE = 0.025
@@ -147,8 +149,9 @@ def follower_deck(header, netlist):
     lines += ["* inputs at the common mode", f"vinp inp_source 0 dc {INPUT_COMMON_MODE}", f"rinp inp_source inp {SOURCE_OHMS}",
               f"vinn inn_source 0 dc {INPUT_COMMON_MODE}", f"rinn inn_source inn {SOURCE_OHMS}",
               "xtha inp inn outp outn trk trk_b vbp vdd vss tha", ""]
+    lines += ["* preamp outputs shorted, as in track", "vprst prst_b 0 0", ""]
     lines.append("* preamps, pair A on tap k and pair B on tap 16-k")
-    lines += [f"xpre{k} outp outn t{k} t{16 - k} pp{k} pn{k} ibias vdd vss preamp" for k in range(17)]
+    lines += [f"xpre{k} outp outn t{k} t{16 - k} pp{k} pn{k} prst_b ibias vdd vss preamp" for k in range(17)]
     lines += ["", ".control", "op", "let follower_p = v(outp)", "let follower_n = v(outn)",
               'echo "@follower $&follower_p $&follower_n"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -196,14 +199,17 @@ def deck(header, netlist, common_mode, channels):
     lines += ["* latch clock", f"vclk clk_source 0 pulse(0 {{vdd}} {CLOCK_RISE_NS:g}n 50p 50p "
               f"{CYCLE_NS - CLOCK_RISE_NS - 0.1:g}n {CYCLE_NS:g}n)",
               f"rclk clk_source clk {SOURCE_OHMS}", ""]
+    lines += ["* preamp reset", f"vprst prst_source 0 pulse({{vdd}} 0 {RESET_FALL_NS:g}n 50p 50p "
+              f"{CYCLE_NS - RESET_FALL_NS - 0.1:g}n {CYCLE_NS:g}n)",
+              f"rprst prst_source prst_b {SOURCE_OHMS}", ""]
     lines.append("* channels, each with its own input pair")
     for k in channels:
         lines += [f"vinp{k} inp{k}_source 0 dc {common_mode}", f"rinp{k} inp{k}_source inp{k} {SOURCE_OHMS}",
                   f"vinn{k} inn{k}_source 0 dc {common_mode}", f"rinn{k} inn{k}_source inn{k} {SOURCE_OHMS}",
-                  f"xpre{k} inp{k} inn{k} t{k} t{16 - k} pp{k} pn{k} ibias vdd vss preamp",
+                  f"xpre{k} inp{k} inn{k} t{k} t{16 - k} pp{k} pn{k} prst_b ibias vdd vss preamp",
                   f"xlat{k} pp{k} pn{k} clk q{k} vdd vss latch"]
     lines += ["", "* dummy preamps on the ladder ends", f"vdummy dummy_source 0 dc {common_mode}", f"rdummy dummy_source dummy {SOURCE_OHMS}",
-              "xdummy0 dummy dummy t0 t16 dp0 dn0 ibias vdd vss preamp", "xdummy16 dummy dummy t16 t0 dp16 dn16 ibias vdd vss preamp", ""]
+              "xdummy0 dummy dummy t0 t16 dp0 dn0 prst_b ibias vdd vss preamp", "xdummy16 dummy dummy t16 t0 dp16 dn16 prst_b ibias vdd vss preamp", ""]
     lines += [".save " + " ".join(f"v(q{k})" for k in channels), ".save " + " ".join(f"v(t{k})" for k in TAPS), ".end"]
     return "\n".join(lines) + "\n"
 
