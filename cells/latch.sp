@@ -5,8 +5,8 @@
 Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.19 ns differential decision at the slow corner
 
 * input pair
-Xinp xn inp tail vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.35 um2 for about 6 mV latch offset
-Xinn xp inn tail vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as Xinp
+Xinp xn inp tail vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 nf=2 ad=1.305 as=2.61 pd=10.16 ps=20.32 $ 2.7 um2, so the latch adds about 2 mV behind a preamp gain of 2
+Xinn xp inn tail vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 nf=2 ad=1.305 as=2.61 pd=10.16 ps=20.32 $ as Xinp
 
 * regenerative pair
 Xcnn dn dp xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short for speed, wide enough for its share of offset
