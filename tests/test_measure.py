@@ -5,7 +5,7 @@ import pytest
 
 from squall import post
 from squall.settling import settle_time
-from squall.spectrum import sfdr_db, sndr_db
+from squall.spectrum import sfdr_db, sndr_db, tone_amplitude
 from squall.waves import MeasurementError, need, read_figures, read_wrdata, sample_at
 
 N = 64
@@ -38,6 +38,19 @@ def test_sndr_of_an_ideal_four_bit_quantizer():
 def test_sfdr_picks_the_largest_spur_in_either_order(spurs):
     record = tone(1.0, BIN) + sum(tone(amplitude, cycles) for cycles, amplitude in spurs)
     assert sfdr_db(record, BIN) == pytest.approx(40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("amplitude, signal_bin", [(0.4, BIN), (0.25, 11), (1.3, 29)])
+def test_tone_amplitude_reads_the_peak_beside_a_spur_and_an_offset(amplitude, signal_bin):
+    record = 0.7 + tone(amplitude, signal_bin, 0.3) + tone(0.01, 7)
+    assert tone_amplitude(record, signal_bin) == pytest.approx(amplitude, rel=1e-9)
+
+
+@pytest.mark.parametrize("record, signal_bin", [(tone(1.0, BIN), 40), (tone(1.0, BIN), 0), (np.zeros(N), BIN),
+                                                 (np.full(N, np.nan), BIN)])
+def test_tone_amplitude_refuses_a_bin_outside_the_record_or_a_broken_record(record, signal_bin):
+    with pytest.raises(MeasurementError):
+        tone_amplitude(record, signal_bin)
 
 
 def test_spectra_reject_short_or_broken_records():
@@ -238,7 +251,7 @@ def tha_run(folder, signal_bin=BIN, even=0.0, **extra):
     data = np.column_stack([time, 1.1 + held / 2 + common, 1.1 - held / 2 + common])
     np.savetxt(folder / "held.txt", data, header="time v(outp) v(outn)", comments="")
     figures = dict(first_sample_ns=first, period_ns=period, samples=N, read_delay_ns=delay,
-                   tone_hz=(4 * N + signal_bin) / (N * period * 1e-9))
+                   tone_hz=(4 * N + signal_bin) / (N * period * 1e-9), tone_amplitude_v=0.4)
     figures.update(extra)
     write_run_log(folder, **{name: value for name, value in figures.items() if value is not None})
 
@@ -255,6 +268,20 @@ def test_tha_post_reads_the_difference_of_the_halves(tmp_path):
     tha_run(tmp_path, even=0.02)
     results = post.tha(tmp_path, read_figures(tmp_path / "run.log"))
     assert results["sfdr_db"] == pytest.approx(40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("source, gain", [(0.4, 1.0), (0.5, 0.8), (0.2, 2.0)])
+def test_tha_post_gives_the_held_gain_against_the_source(tmp_path, source, gain):
+    tha_run(tmp_path, tone_amplitude_v=source)
+    results = post.tha(tmp_path, read_figures(tmp_path / "run.log"))
+    assert results["held_gain"] == pytest.approx(gain, rel=1e-6)
+
+
+@pytest.mark.parametrize("source", [None, 0.0, -0.4])
+def test_tha_post_fails_without_a_source_amplitude(tmp_path, source):
+    tha_run(tmp_path, tone_amplitude_v=source)
+    with pytest.raises(MeasurementError, match="tone_amplitude_v|source tone"):
+        post.tha(tmp_path, read_figures(tmp_path / "run.log"))
 
 
 def test_tha_post_fails_without_the_tone(tmp_path):
@@ -445,7 +472,7 @@ def test_post_main_exits_non_zero_on_a_missing_deck_figure(tmp_path, monkeypatch
 
 # converter post script on a synthetic run
 
-def converter_run(folder, latency=2, decisions=(), kicks=None, cycles=4 * N + BIN, **extra):
+def converter_run(folder, latency=2, decisions=(), kicks=None, cycles=4 * N + BIN, peak=0.4, **extra):
     """A converter run with an ideal quantizer behind an encoder of the given latency.
 
     The tone makes the given number of cycles in the record. decisions lists
@@ -456,7 +483,7 @@ def converter_run(folder, latency=2, decisions=(), kicks=None, cycles=4 * N + BI
     """
     period, first, vdd, step = 5.0, 12.5, 1.8, 0.01
     time = np.arange(0, first + (N + 3) * period, step)
-    held = 0.4 * np.sin(2 * np.pi * cycles * np.arange(N) / N + 0.2)
+    held = peak * np.sin(2 * np.pi * cycles * np.arange(N) / N + 0.2)
     codes = np.clip(np.floor(held / 0.05 + 8), 0, 15).astype(int)
     cycle = np.floor((time - first) / period).astype(int)
     phase = (time - first) - cycle * period
@@ -505,6 +532,14 @@ def test_converter_post_reads_codes_two_cycles_late(tmp_path):
     assert results["settling_error_mv"] == pytest.approx(0.0, abs=1e-6)
     assert results["decision_margin_ns"] == pytest.approx(1.2, abs=0.02)
     assert results["code_error_mv"] == 0.0
+
+
+@pytest.mark.parametrize("peak, lowest, highest", [(0.4, 0, 15), (0.34, 1, 14), (0.2, 4, 11)])
+def test_converter_post_gives_the_end_codes(tmp_path, peak, lowest, highest):
+    codes = converter_run(tmp_path, peak=peak)
+    results = run_converter_post(tmp_path)
+    assert (codes.min(), codes.max()) == (lowest, highest)
+    assert (results["code_min"], results["code_max"]) == (lowest, highest)
 
 
 @pytest.mark.parametrize("latency", [1, 2, 3])
