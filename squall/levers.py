@@ -11,14 +11,16 @@ from pathlib import Path
 
 import numpy as np
 
-from .post import THA_VECTORS, record_instants, signal_bin
+from .post import THA_VECTORS, crossings, record_instants, signal_bin
 from .spectrum import sfdr_db
-from .sweep_trk import copy_project
-from .waves import MeasurementError, read_figures, read_wrdata, sample_at
+from .sweep_trk import copy_project, resize
+from .waves import MeasurementError, need, read_figures, read_wrdata, sample_at
 
 RUNS = Path("build/levers")
 CONFIG = "benches/crossed.toml"
-PROBES = ["i(vprobep)", "v(xdut.holdp)", "v(xdut.holdn)", "v(trk)"]
+PROBES = ["i(vprobep)", "v(xdut.holdp)", "v(xdut.holdn)", "v(trk)", "v(inp)", "v(inn)", "v(sigp)", "v(sign)"]
+# read instants around the sample for the input pins and hold nodes, in ns after trk's fall through vdd/2
+PIN_DELAYS_NS = (-0.1, -0.05, 0.0, 0.05)
 
 # res_high_po sheet and head factors, and MIM area capacitance and width offset, at the two passive corners
 SHEET_OHM = {"high": 370.0, "low": 277.0}
@@ -106,6 +108,74 @@ def scaled(names, factor):
     return edit
 
 
+def removed(names):
+    """Turn devices into comments, so that the deck keeps its line count."""
+    def edit(text):
+        for name in names:
+            match = device_line(text, name)
+            text = text[:match.start()] + "* " + match.group(0) + text[match.end():]
+        return text
+    return edit
+
+
+def element_value(names, value):
+    """Give two-terminal elements (R, C, V) a new value, keeping any comment after it."""
+    def edit(text):
+        for name in names:
+            match = device_line(text, name)
+            fields = match.group(0).split(None, 4)
+            if len(fields) < 4 or not re.match(r"^[0-9.]+[a-z]*$", fields[3], flags=re.IGNORECASE):
+                raise LeverError(f"{name} has no plain value after its two nodes")
+            fields[3] = value
+            text = text[:match.start()] + " ".join(fields) + text[match.end():]
+        return text
+    return edit
+
+
+def trk_boost(volts):
+    """Lift trk's high level above vdd by a source in series with the trk driver's PMOS."""
+    def edit(text):
+        text = group_label(text, "track gate and driver", f"vtrk_boost vdd_trk vdd {volts:g}")
+        return rewired(text, "xtrk_drv_p", ["trk", "trk_nand", "vdd", "vdd"], ["trk", "trk_nand", "vdd_trk", "vdd_trk"])
+    return edit
+
+
+def group_label(text, label, line):
+    """Put a line in place of a group label, so that the deck keeps its line count."""
+    label = f"* {label}\n"
+    if text.count(label) != 1:
+        raise LeverError(f"the deck has {text.count(label)} copies of {label.strip()!r}")
+    return text.replace(label, line + "\n")
+
+
+def rewired(text, name, nodes, new_nodes):
+    """Connect a device's terminals to other nodes, refusing it when it is not wired as expected."""
+    match = device_line(text, name)
+    fields = match.group(0).split()
+    if fields[1:1 + len(nodes)] != nodes:
+        raise LeverError(f"{name} is wired {' '.join(fields[1:1 + len(nodes)])}, not {' '.join(nodes)}")
+    line = " ".join([fields[0], *new_nodes]) + match.group(0)[len(" ".join(fields[:1 + len(nodes)])):]
+    return text[:match.start()] + line + text[match.end():]
+
+
+def switch_gate_on_input(text):
+    """Drive each sampling switch's gate from an ideal source at trk plus its half of the input.
+
+    In track the gate then stays vdd - vcm_in above its input, so Ron no longer follows the level
+    except through the body effect.
+    """
+    for side, other, label in (("p", "n", "sample onto the hold nodes"), ("n", "p", "cancel the switch charge")):
+        text = group_label(text, label, f"Bbootgate{side} bootgate{side} vss V = v(trk) + "
+                                        f"0.5*(v(in{side}) - v(in{other}))*v(trk)/v(vdd)")
+        text = rewired(text, f"Xsw{side}", [f"hold{side}", "trk", f"in{side}", "vss"],
+                       [f"hold{side}", f"bootgate{side}", f"in{side}", "vss"])
+    return text
+
+
+def trk_driver(width):
+    return lambda text: resize(text, "xtrk_drv_n", width, 1)
+
+
 def delay_length(length):
     return lambda text: set_values(text, "xdelay_res", {"l": length})
 
@@ -121,6 +191,9 @@ def tone(frequency_mhz):
 
 def both(name):
     return [f"{name}p", f"{name}n"]
+
+
+SOURCE_5_OHM = ("benches/tha.sp", element_value(["rsrcp", "rsrcn"], "5"))
 
 
 LEVERS = {
@@ -145,6 +218,19 @@ LEVERS = {
     "neutralization_x1.5": [("cells/tha.sp", scaled(both("Xn"), 1.5))],
     "extra_device_x0.75_neutralization_x1.22": [("cells/tha.sp", lambda text: scaled(both("Xn"), 1.22)(
         scaled(both("Xext"), 0.75)(text)))],
+    "neutralization_x0.4": [("cells/tha.sp", scaled(both("Xn"), 0.4))],
+    "neutralization_removed": [("cells/tha.sp", removed(both("Xn")))],
+    "source_5ohm": [SOURCE_5_OHM],
+    "source_5ohm_neutralization_x0.4": [SOURCE_5_OHM, ("cells/tha.sp", scaled(both("Xn"), 0.4))],
+    "source_5ohm_neutralization_removed": [SOURCE_5_OHM, ("cells/tha.sp", removed(both("Xn")))],
+    "switch_x2": [("cells/tha.sp", scaled(both("Xsw") + both("Xdm"), 2))],
+    "trk_boost_0.3": [("cells/clkgen.sp", trk_boost(0.3))],
+    "switch_gate_on_input": [("cells/tha.sp", switch_gate_on_input)],
+    "switch_gate_on_input_neutralization_x0.4": [("cells/tha.sp", switch_gate_on_input),
+                                                 ("cells/tha.sp", scaled(both("Xn"), 0.4))],
+    "trk_driver_5um": [("cells/clkgen.sp", trk_driver(5))],
+    "trk_driver_20um": [("cells/clkgen.sp", trk_driver(20))],
+    "output_wire_440f": [("cells/tha_load.sp", element_value(["cwire_outp", "cwire_outn"], "440f"))],
     "tone_803.125": [("benches/tha.sp", tone(803.125))],
     "tone_821.875": [("benches/tha.sp", tone(821.875))],
 }
@@ -191,16 +277,58 @@ def build(root, name, corner, cells_from, extracted):
     return folder
 
 
-def harmonics(time, wave, figures, delay_ns):
+def record_spectrum(time, wave, figures, delay_ns):
+    """Spectrum of the record read delay_ns after each sampling edge, with the tone's bin and a harmonic's bin."""
     held = sample_at(time, wave, record_instants(figures, delay_ns))
-    spectrum = np.fft.rfft(held - held.mean())
     count, signal = held.size, signal_bin(figures)
     def folded(order):
         place = (order * signal) % count
         return min(place, count - place)
+    return held, np.fft.rfft(held - held.mean()), signal, folded
+
+
+def harmonics(time, wave, figures, delay_ns):
+    held, spectrum, signal, folded = record_spectrum(time, wave, figures, delay_ns)
     amplitude = abs(spectrum[signal])
     levels = [20 * np.log10(abs(spectrum[folded(order)]) / amplitude) for order in (2, 3)]
-    return 2e3 * amplitude / count, levels[0], levels[1], sfdr_db(held, signal)
+    return 2e3 * amplitude / held.size, levels[0], levels[1], sfdr_db(held, signal)
+
+
+def third_terms(time, waves, figures, delay_ns):
+    """Third harmonics of several waves, each against the fundamental of the first, as complex ratios.
+
+    The DFT is linear, so when the first wave is the sum of the others their ratios add up to its own.
+    """
+    _, reference, signal, folded = record_spectrum(time, waves[0], figures, delay_ns)
+    if abs(reference[signal]) == 0:
+        raise MeasurementError("the reference wave has no tone")
+    terms = []
+    for wave in waves:
+        spectrum = record_spectrum(time, wave, figures, delay_ns)[1]
+        terms.append(spectrum[folded(3)] / reference[signal])
+    return terms
+
+
+def hold_change_terms(time, wave, figures, early_ns, late_ns):
+    """Third harmonic of a wave read early_ns after the sample, and that of its change until late_ns.
+
+    Both are complex ratios against the tone read at early_ns, so their phases compare.
+    """
+    _, early, signal, folded = record_spectrum(time, wave, figures, early_ns)
+    late = record_spectrum(time, wave, figures, late_ns)[1]
+    if abs(early[signal]) == 0:
+        raise MeasurementError("the wave has no tone")
+    third = folded(3)
+    return early[third] / early[signal], (late[third] - early[third]) / early[signal]
+
+
+def describe_term(term, reference):
+    """A third-harmonic ratio in dBc, with its phase against a reference ratio."""
+    if term == 0:
+        return "none"
+    angle = round(float(np.degrees(np.angle(term / reference)))) % 360 if reference != 0 else 0
+    angle = angle - 360 if angle > 180 else angle
+    return f"{20 * np.log10(abs(term)):6.1f} dBc at {angle:4d} deg"
 
 
 def load_capacitance(time, probes, held_time, outp, figures):
@@ -218,6 +346,20 @@ def load_capacitance(time, probes, held_time, outp, figures):
             slope[tracking].max() / 1e9, slope[tracking].min() / 1e9)
 
 
+def fall_time_ps(time, trk, figures):
+    """trk's fall from 90 to 10 % of its high level at the first sample of the record."""
+    first = need(figures, "first_sample_ns") * 1e-9
+    window = (time > first - 0.5e-9) & (time < first + 0.5e-9)
+    high = trk.max()
+    if window.sum() < 2:
+        raise MeasurementError("trk has no points around the first sample")
+    upper = crossings(time[window], trk[window], 0.9 * high, rising=False)
+    lower = crossings(time[window], trk[window], 0.1 * high, rising=False)
+    if upper.size != 1 or lower.size != 1 or lower[0] <= upper[0]:
+        raise MeasurementError(f"trk falls {upper.size} and {lower.size} times through 90 and 10 % at the first sample")
+    return 1e12 * (lower[0] - upper[0])
+
+
 def report(name, folder, corner):
     run = folder / "out/spec/tha" / corner
     figures = {**read_figures(run / "run.log")}
@@ -229,8 +371,28 @@ def report(name, folder, corner):
             amplitude, hd2, hd3, sfdr = harmonics(held_time, wave, figures, delay)
             lines.append(f"  output read {delay} ns, {label:11s} {amplitude:6.1f} mV, HD2 {hd2:6.1f} dBc, "
                          f"HD3 {hd3:6.1f} dBc, SFDR {sfdr:5.2f} dB")
+    lines.append(f"  trk falls from 90 to 10 % in {fall_time_ps(time, probes['v(trk)'], figures):.0f} ps, "
+                 f"high at {probes['v(trk)'].max():.3f} V")
+    hold = probes["v(xdut.holdp)"] - probes["v(xdut.holdn)"]
+    pins = probes["v(inp)"] - probes["v(inn)"]
+    source = probes["v(sigp)"] - probes["v(sign)"]
+    for delay in PIN_DELAYS_NS:
+        pin_amplitude, _, pin_hd3, _ = harmonics(time, pins, figures, delay)
+        amplitude, _, hd3, _ = harmonics(time, hold, figures, delay)
+        lines.append(f"  read {delay:+.2f} ns from the sample: input pins {pin_amplitude:6.1f} mV, HD3 {pin_hd3:6.1f} dBc; "
+                     f"hold nodes {amplitude:6.1f} mV, HD3 {hd3:6.1f} dBc")
+    for delay in PIN_DELAYS_NS:
+        own, source_term, drop_source, drop_switch = third_terms(
+            time, [hold, source, source - pins, pins - hold], figures, delay)
+        lines.append(f"  hold nodes' HD3 at {delay:+.2f} ns, {describe_term(own, own)}, is source "
+                     f"{describe_term(source_term, own)}, less source - pins {describe_term(drop_source, own)}, "
+                     f"less pins - hold {describe_term(drop_switch, own)}")
+    for late in (1.0, 2.3):
+        early, change = hold_change_terms(time, hold, figures, 0.05, late)
+        lines.append(f"  hold nodes from +0.05 to {late} ns: HD3 {describe_term(early, early)} at +0.05 ns, "
+                     f"and the change adds {describe_term(change, early)}")
     for delay in (0.05, 1.0, 2.3):
-        amplitude, hd2, hd3, sfdr = harmonics(time, probes["v(xdut.holdp)"] - probes["v(xdut.holdn)"], figures, delay)
+        amplitude, hd2, hd3, sfdr = harmonics(time, hold, figures, delay)
         lines.append(f"  hold nodes {delay} ns after the sample, {amplitude:6.1f} mV, HD3 {hd3:6.1f} dBc")
     low, middle, high, rise, fall = load_capacitance(time, probes, held_time, held["v(outp)"], figures)
     lines.append(f"  comparator array seen from outp while tracking: {middle:.0f} fF (10 to 90 %: {low:.0f} to "
