@@ -360,6 +360,56 @@ def fall_time_ps(time, trk, figures):
     return 1e12 * (lower[0] - upper[0])
 
 
+def source_resistance(deck):
+    """The input source resistance of the tha deck, which must be the same on both sides."""
+    values = []
+    for name in ("rsrcp", "rsrcn"):
+        fields = device_line(deck, name).group(0).split()
+        try:
+            values.append(float(fields[3]))
+        except (IndexError, ValueError):
+            raise LeverError(f"{name} has no plain resistance in ohms") from None
+    if values[0] != values[1] or values[0] <= 0:
+        raise LeverError(f"the source resistors are {values[0]:g} and {values[1]:g} ohm, not one positive value")
+    return values[0]
+
+
+def tracking_mask(time, trk, settle_ns=0.3, margin_ns=0.05):
+    """Points at which the switch has tracked for settle_ns and will track for margin_ns more."""
+    high = np.percentile(trk, 90)
+    rises = crossings(time, trk, high / 2, rising=True)
+    falls = crossings(time, trk, high / 2, rising=False)
+    if rises.size < 2 or falls.size < 2:
+        raise MeasurementError("trk rises or falls fewer than twice")
+    last_rise = np.concatenate(([-np.inf], rises))[np.searchsorted(rises, time)]
+    next_rise = np.concatenate((rises, [np.inf]))[np.searchsorted(rises, time)]
+    next_fall = np.concatenate((falls, [np.inf]))[np.searchsorted(falls, time)]
+    tracking = (next_fall < next_rise) & np.isfinite(next_fall)
+    return tracking & (time - last_rise > settle_ns * 1e-9) & (next_fall - time > margin_ns * 1e-9)
+
+
+def switch_fit(time, probes, ohms):
+    """Fit Ron = r0 + r1 x + r2 x^2 of both switches to their drop over the source resistor's current.
+
+    x is each pin's departure from its mean while tracking. Returns (r0, r1, r2), the mean pin level,
+    and the rms error of the fit against the rms drop.
+    """
+    tracking = tracking_mask(time, probes["v(trk)"])
+    rows, drops = [], []
+    middle = np.mean([probes[f"v(in{side})"][tracking] for side in "pn"])
+    for side in "pn":
+        current = (probes[f"v(sig{side})"] - probes[f"v(in{side})"])[tracking] / ohms
+        level = probes[f"v(in{side})"][tracking] - middle
+        rows.append(np.column_stack([current, level * current, level ** 2 * current]))
+        drops.append((probes[f"v(in{side})"] - probes[f"v(xdut.hold{side})"])[tracking])
+    rows, drops = np.vstack(rows), np.concatenate(drops)
+    if drops.size < 10:
+        raise MeasurementError("too few tracking points to fit the switch")
+    coefficients = np.linalg.lstsq(rows, drops, rcond=None)[0]
+    error = np.sqrt(np.mean((drops - rows @ coefficients) ** 2) / np.mean(drops ** 2))
+    return coefficients, middle, error
+
+
 def report(name, folder, corner):
     run = folder / "out/spec/tha" / corner
     figures = {**read_figures(run / "run.log")}
@@ -387,6 +437,24 @@ def report(name, folder, corner):
         lines.append(f"  hold nodes' HD3 at {delay:+.2f} ns, {describe_term(own, own)}, is source "
                      f"{describe_term(source_term, own)}, less source - pins {describe_term(drop_source, own)}, "
                      f"less pins - hold {describe_term(drop_switch, own)}")
+    ohms = source_resistance((folder / "benches/tha.sp").read_text())
+    (r0, r1, r2), middle, error = switch_fit(time, probes, ohms)
+    ron = [r0 + r1 * level + r2 * level ** 2 for level in (-0.2, 0.0, 0.2)]
+    lines.append(f"  switch while tracking, from the current in {ohms:g} ohm: Ron {ron[0]:.1f}, {ron[1]:.1f} and "
+                 f"{ron[2]:.1f} ohm at {middle - 0.2:.2f}, {middle:.2f} and {middle + 0.2:.2f} V, "
+                 f"fit error {100 * error:.1f} % rms of the drop")
+    currents = {side: (probes[f"v(sig{side})"] - probes[f"v(in{side})"]) / ohms for side in "pn"}
+    levels = {side: probes[f"v(in{side})"] - middle for side in "pn"}
+    fixed = r0 * (currents["p"] - currents["n"])
+    varying = sum(sign * (r1 * levels[side] + r2 * levels[side] ** 2) * currents[side]
+                  for sign, side in ((1, "p"), (-1, "n")))
+    for delay in (-0.15, -0.1):
+        current_hd3 = harmonics(time, currents["p"] - currents["n"], figures, delay)[2]
+        own, fixed_term, varying_term, rest = third_terms(
+            time, [hold, fixed, varying, pins - hold - fixed - varying], figures, delay)
+        lines.append(f"  pins - hold at {delay:+.2f} ns: the current's own HD3 {current_hd3:.1f} dBc; against the hold "
+                     f"nodes' HD3 ({describe_term(own, own)}), r0 times the current {describe_term(fixed_term, own)}, "
+                     f"Ron's change with the level {describe_term(varying_term, own)}, rest {describe_term(rest, own)}")
     for late in (1.0, 2.3):
         early, change = hold_change_terms(time, hold, figures, 0.05, late)
         lines.append(f"  hold nodes from +0.05 to {late} ns: HD3 {describe_term(early, early)} at +0.05 ns, "

@@ -148,9 +148,11 @@ def write_run(folder, probes=levers.PROBES):
     run.mkdir(parents=True)
     (run / "run.log").write_text("".join(f"{name} = {number}\n" for name, number in FIGURES.items()))
     time, fundamental, third = tone_waves()
-    source = 0.2 * fundamental
-    pins = source - 0.002 * third
-    hold = pins - 0.001 * third
+    quadrature = np.cos(2 * np.pi * FIGURES["tone_hz"] * time)
+    # 0.4 mA of capacitive current with -20 dBc of HD3 through the 50 ohm source and a 25 ohm switch
+    pins = 0.2 * fundamental - 0.002 * third
+    source = pins + 0.02 * quadrature + 0.002 * third
+    hold = pins - 0.01 * quadrature - 0.001 * third
     output = 0.15 * np.sin(2 * np.pi * FIGURES["tone_hz"] * time - 1.0)
     waves = {"i(vprobep)": 0.8e-12 * np.gradient(output, time), "v(xdut.holdp)": 0.43 + hold,
              "v(xdut.holdn)": 0.43 - hold, "v(trk)": trk_wave(time), "v(inp)": 0.43 + pins, "v(inn)": 0.43 - pins,
@@ -159,6 +161,8 @@ def write_run(folder, probes=levers.PROBES):
     np.savetxt(run / "probe.txt", columns, header=" ".join(["time", *probes]), comments="")
     held = np.column_stack([time, 1.1 + output, 1.1 - output])
     np.savetxt(run / "held.txt", held, header="time v(outp) v(outn)", comments="")
+    (folder / "benches").mkdir()
+    (folder / "benches/tha.sp").write_text("rsrcp sigp inp 50\nrsrcn sign inn 50\n")
     return folder
 
 
@@ -173,6 +177,10 @@ def test_report_reads_the_pins_and_hold_nodes(tmp_path):
     assert re.search(r"less source - pins +-40\.0 dBc at +180 deg", terms)
     assert re.search(r"less pins - hold +-46\.0 dBc at +180 deg", terms)
     assert "trk falls from 90 to 10 % in 48 ps" in text
+    assert "Ron 25.0, 25.0 and 25.0 ohm at 0.23, 0.43 and 0.63 V" in text
+    current = next(line for line in text.splitlines() if line.startswith("  pins - hold at -0.10 ns"))
+    assert "the current's own HD3 -20.0 dBc" in current
+    assert re.search(r"r0 times the current +-46\.0 dBc at +180 deg", current)
     assert "comparator array seen from outp while tracking: 800 fF" in text
 
 
@@ -234,3 +242,52 @@ def test_hold_change_is_read_against_the_early_tone():
         levers.hold_change_terms(time, 0 * time, FIGURES, 0.05, 2.3)
     with pytest.raises(levers.MeasurementError):
         levers.hold_change_terms(time, held_wave(time, 0.004, 0.002), FIGURES, 0.05, 30)
+
+
+def test_source_resistance_reads_both_sides():
+    assert levers.source_resistance("rsrcp sigp inp 50\nrsrcn sign inn 50\n") == 50
+    assert levers.source_resistance("rsrcp sigp inp 5\nrsrcn sign inn 5 $ cut\n") == 5
+    for deck in ("rsrcp sigp inp 50\nrsrcn sign inn 5\n", "rsrcp sigp inp 50\nrsrcn sign inn {rs}\n",
+                 "rsrcp sigp inp 50\n"):
+        with pytest.raises(levers.LeverError):
+            levers.source_resistance(deck)
+
+
+def test_tracking_mask_keeps_the_settled_track():
+    time = np.arange(0, 40e-9, 2e-12)
+    mask = levers.tracking_mask(time, trk_wave(time), settle_ns=0.3, margin_ns=0.05)
+    first = FIGURES["first_sample_ns"] * 1e-9
+    # trk rises 3.7 ns after each sample and falls at the next, so 1.3 ns of track less 0.35 ns
+    track = mask[(time > first) & (time < first + 5e-9)]
+    assert track.sum() * 2e-12 == pytest.approx(0.95e-9, abs=10e-12)
+    assert mask[np.searchsorted(time, first + 4.5e-9)] and not mask[np.searchsorted(time, first + 3.8e-9)]
+    assert not mask[np.searchsorted(time, first + 1e-9)]
+    with pytest.raises(levers.MeasurementError):
+        levers.tracking_mask(time, np.full(time.size, 1.71))
+
+
+def switch_probes(time, coefficients, ohms=50):
+    """Probes of two switches with Ron = r0 + r1 x + r2 x^2 and a known current."""
+    r0, r1, r2 = coefficients
+    tone = 2 * np.pi * FIGURES["tone_hz"] * time
+    probes = {"v(trk)": trk_wave(time)}
+    for sign, side in ((1, "p"), (-1, "n")):
+        level = sign * 0.2 * np.sin(tone)
+        current = sign * 0.6e-3 * np.cos(tone)
+        probes[f"v(in{side})"] = 0.43 + level
+        probes[f"v(sig{side})"] = 0.43 + level + ohms * current
+        probes[f"v(xdut.hold{side})"] = 0.43 + level - (r0 + r1 * level + r2 * level ** 2) * current
+    return probes
+
+
+def test_switch_fit_recovers_a_level_dependent_resistance():
+    time = np.arange(0, 40e-9, 2e-12)
+    (r0, r1, r2), middle, error = levers.switch_fit(time, switch_probes(time, (28, 70, 300)), 50)
+    assert (r0, r1, r2) == pytest.approx((28, 70, 300), rel=1e-3)
+    assert middle == pytest.approx(0.43, abs=0.01) and error < 1e-3
+    (r0, r1, r2), _, _ = levers.switch_fit(time, switch_probes(time, (28, 70, 300), ohms=5), 5)
+    assert (r0, r1, r2) == pytest.approx((28, 70, 300), rel=1e-3)
+    probes = switch_probes(time, (28, 70, 300))
+    probes["v(trk)"] = np.zeros(time.size)
+    with pytest.raises(levers.MeasurementError):
+        levers.switch_fit(time, probes, 50)
