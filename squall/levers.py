@@ -20,7 +20,7 @@ RUNS = Path("build/levers")
 CONFIG = "benches/crossed.toml"
 PROBES = ["i(vprobep)", "v(xdut.holdp)", "v(xdut.holdn)", "v(trk)", "v(inp)", "v(inn)", "v(sigp)", "v(sign)"]
 # read instants around the sample for the input pins and hold nodes, in ns after trk's fall through vdd/2
-PIN_DELAYS_NS = (-0.1, -0.05, 0.0, 0.05)
+PIN_DELAYS_NS = (-0.1, -0.05, -0.02, 0.0, 0.05)
 
 # res_high_po sheet and head factors, and MIM area capacitance and width offset, at the two passive corners
 SHEET_OHM = {"high": 370.0, "low": 277.0}
