@@ -13,7 +13,7 @@ import numpy as np
 
 from .post import THA_VECTORS, crossings, record_instants, signal_bin
 from .spectrum import sfdr_db
-from .sweep_trk import copy_project, resize
+from .sweep_trk import SweepError, copy_project, resize
 from .waves import MeasurementError, need, read_figures, read_wrdata, sample_at
 
 RUNS = Path("build/levers")
@@ -173,7 +173,13 @@ def switch_gate_on_input(text):
 
 
 def trk_driver(width):
-    return lambda text: resize(text, "xtrk_drv_n", width, 1)
+    """Resize the NMOS that pulls trk down, which sets trk's fall time."""
+    def edit(text):
+        try:
+            return resize(text, "xtrk_drv_n", width, 1)
+        except SweepError as error:
+            raise LeverError(str(error)) from None
+    return edit
 
 
 def delay_length(length):

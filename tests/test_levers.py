@@ -95,7 +95,7 @@ def test_trk_driver_resizes_the_pull_down():
     edited = levers.trk_driver(20)(text)
     assert levers.value(edited, "xtrk_drv_n", "w") == 20 and levers.value(edited, "xtrk_drv_p", "w") == 12
     assert levers.value(edited, "xtrk_drv_n", "ad") == pytest.approx(5.8)
-    with pytest.raises(Exception):
+    with pytest.raises(levers.LeverError):
         levers.trk_driver(20)("* no driver here\n")
 
 
