@@ -9,10 +9,10 @@ Xinp xn inp tail vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 nf=2 ad=1.305 as=2.61 pd=
 Xinn xp inn tail vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 nf=2 ad=1.305 as=2.61 pd=10.16 ps=20.32 $ as Xinp
 
 * regenerative pair
-Xcnn dn dp xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short for speed, wide enough for its share of offset
-Xcnp dp dn xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xcnn
-Xcpn dn dp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xcnn
-Xcpp dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xcnn
+Xcnn dn dp xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.2 um2 for its share of offset behind a preamp gain of 2
+Xcnp dp dn xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xcnn
+Xcpn dn dp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short for speed; larger, it gave more offset, not less
+Xcpp dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xcpn
 
 * precharge
 Xrdn dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets within 0.3 ns, small load

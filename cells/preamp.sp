@@ -39,8 +39,8 @@ Xbleedp outp pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 p
 Xbleedn outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=52.64 ps=78.96 $ as Xbleedp
 
 * output reset
-* A PMOS switch, because the outputs sit near vdd - 0.7 V, where an NMOS gate at vdd hardly conducts at slow.
-Xreset outp prst_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shorts the outputs while the track-and-hold tracks
+* A PMOS switch, because the outputs sit near vdd - 0.65 V, where an NMOS gate at vdd hardly conducts at slow.
+Xreset outp prst_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ settles a full-scale output to 25 mV in under 0.6 ns at slow; small, since prst_b swings 17 gates every cycle
 
 * estimated wire
 cwire_outp outp vss 3f

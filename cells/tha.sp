@@ -37,8 +37,8 @@ Xrbn gaten vbp vss sky130_fd_pr__res_high_po w=0.35 l=330 $ same as the p side
 * neutralize the follower gate charge
 * The follower slews in track and lags an 809 MHz input by up to 0.25 V at the sample, so its gate charge
 * shifts onto Cs as it recovers in hold. Each hold node takes that charge back from the opposite output.
-Xnp holdp outn sky130_fd_pr__cap_mim_m3_1 w=7.915 l=7.915 $ about 125 fF, 1.8 times what matches the held amplitude to the input, trading 10 % of held amplitude for HD3 at fs and 85 C
-Xnn holdn outp sky130_fd_pr__cap_mim_m3_1 w=7.915 l=7.915 $ same as the p side
+Xnp holdp outn sky130_fd_pr__cap_mim_m3_1 w=4.34 l=4.34 $ about 40 fF, set with the output load for a held gain of 0.95 to 1.03 at 809 MHz at every corner
+Xnn holdn outp sky130_fd_pr__cap_mim_m3_1 w=4.34 l=4.34 $ same as the p side
 
 * bias the wells from replicas
 Xrepp vss holdp wellp wellp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ one eighth of the main follower
