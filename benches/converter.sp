@@ -40,6 +40,8 @@ xdut inp inn vrefp vrefn ibias clk rst_n d3 d2 d1 d0 vdd 0 flash
 
 .control
 run
+* Write 16 digits: around a clock edge ngspice takes steps of 1e-17 s, which 11 digits print as one instant.
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata converter.txt v(d3) v(d2) v(d1) v(d0) v(xdut.outp) v(xdut.outn) v(xdut.lat) v(xdut.trk) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)

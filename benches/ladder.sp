@@ -82,8 +82,6 @@ cwire_outp outp vss 40f  $ estimated wire along the preamp array
 cwire_outn outn vss 40f  $ estimated wire along the preamp array
 cwire_pp0 pp0 pn0 5f  $ estimated wire, stands in for a latch input
 cwire_pp16 pp16 pn16 5f  $ estimated wire, stands in for a latch input
-Xcloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ output load of the track-and-hold, as in the converter
-Xcloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ same as the p side
 
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
 .save v(outp) v(outn) v(pp1) v(pn1) v(pp2) v(pn2) v(pp3) v(pn3) v(pp4) v(pn4) v(pp5) v(pn5) v(pp6) v(pn6) v(pp7) v(pn7)

@@ -42,6 +42,8 @@ xload outp outn vrefn vrefp ibias lat prst_b vdd vss tha_load
 * The post script asks the last 300 ns of reads to stay inside the band, so this 800 ns run
 * fails any start-up slower than 500 ns, well inside the 2000 ns limit.
 tran 50p 800n 0 1n uic
+* Write 16 digits: around a clock edge ngspice takes steps of 1e-17 s, which 11 digits print as one instant.
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(outp) v(outn) v(xdut.wellp) v(xdut.welln)

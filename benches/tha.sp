@@ -85,6 +85,8 @@ print tone_amplitude_v
 print period_ns
 print samples
 print read_delay_ns
+* Write 16 digits: around a clock edge ngspice takes steps of 1e-17 s, which 11 digits print as one instant.
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata held.txt v(outp) v(outn)

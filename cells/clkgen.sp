@@ -35,15 +35,21 @@ xtrkb_nand_nb trkb_nand_mid clk_delayed vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.
 
 * preamp reset
 * prst_b repeats the track gate through its own NAND, so that trk's sampling edge keeps its load.
-* The extra inverter puts the release one stage after trk's fall.
+* Three more stages put the release about 0.15 ns after trk's fall, which is as late as its 0.2 ns window
+* allows at every corner: the follower still lags the held level just after the sample, and a preamp
+* released later integrates less of that approach before the latch edge.
 xprst_nand_pa prst_nand clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ release edge, about trk's delay
 xprst_nand_pb prst_nand clk_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ reset start is not critical
 xprst_nand_na prst_nand clk prst_nand_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, reset start only
 xprst_nand_nb prst_nand_mid clk_delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, reset start only
-xprst_inv1_n prst prst_nand vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 $ fan-out about 3
-xprst_inv1_p prst prst_nand vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ fan-out about 3
-xprst_drv_n prst_b prst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ reset start is not critical
-xprst_drv_p prst_b prst vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ release of 17 switch gates and their wire, about 200 fF
+xprst_inv1_n prst_d1 prst_nand vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, part of the release delay
+xprst_inv1_p prst_d1 prst_nand vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, part of the release delay
+xprst_inv2_n prst_d2 prst_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, part of the release delay
+xprst_inv2_p prst_d2 prst_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ minimum, part of the release delay
+xprst_inv3_n prst prst_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ fan-out about 3
+xprst_inv3_p prst prst_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ fan-out about 3
+xprst_drv_n prst_b prst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ reset start is not critical
+xprst_drv_p prst_b prst vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ release of 17 switch gates and their wire, about 100 fF
 
 * latch clock
 xlat_inv1_n lat_b clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ fan-out about 3.5

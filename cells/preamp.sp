@@ -24,8 +24,8 @@ Xtrefb srefb vt vss vss sky130_fd_pr__nfet_01v8 w=90 l=1.1 nf=1 ad=26.1 as=26.1 
 * The tails take their gate from a local diode instead of vbn: mirrored from vbn
 * directly they need 0.2 V or more, and the low-tap sources sit near 0.15 V at the fast corner.
 Xbn pb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, half of the W=4 bias diode
-Xbp pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48 $ 48 um2, so the bleeders and the tails follow it closely
-Xbp2 vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 nf=4 ad=2.61 as=3.915 pd=20.32 ps=30.48 $ 7.5 uA into the diode; the tail current sets the output common mode through the loads
+Xbp pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32 $ L 2, so the bleeders and the tails follow it closely
+Xbp2 vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 nf=2 ad=1.305 as=2.61 pd=10.16 ps=20.32 $ 7.5 uA into the diode; the tail current sets the output common mode through the loads
 Xbd vt vt vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1.1 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ quarter of a tail, same density
 
 * loads
@@ -35,12 +35,12 @@ Xloadn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=65.1 $ as Xloadp
 * bleeders
 * They carry a third of each output's 60 uA, so that the larger loads leave the latch inputs near 1 V at slow,
 * where the StrongARM slows sharply below 0.8 V.
-Xbleedp outp pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=52.64 ps=78.96 $ 20 uA; 96 um2, because each mV of mismatch moves the threshold 1.7 mV
-Xbleedn outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=52.64 ps=78.96 $ as Xbleedp
+Xbleedp outp pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=26.32 ps=52.64 $ 20 uA; each mV of mismatch moves the threshold 1.7 mV, so L 2, and W no larger because the drain sets the output pole
+Xbleedn outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=26.32 ps=52.64 $ as Xbleedp
 
 * output reset
 * A PMOS switch, because the outputs sit near vdd - 0.65 V, where an NMOS gate at vdd hardly conducts at slow.
-Xreset outp prst_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ settles a full-scale output to 25 mV in under 0.6 ns at slow; small, since prst_b swings 17 gates every cycle
+Xreset outp prst_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles a full-scale output to 25 mV in 0.83 ns at slow; smallest, since prst_b swings 17 gates every cycle
 
 * estimated wire
 cwire_outp outp vss 3f

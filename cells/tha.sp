@@ -2,7 +2,7 @@
 .subckt tha inp inn outp outn trk trk_b vbp vdd vss
 
 * sample onto the hold nodes
-Xswp holdp trk inp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=6 ad=5.8 pd=41.74 as=7.733 ps=55.65 $ Ron x Cs near 17 ps at slow, where a third less moves SFDR by 0.2 dB; hold on the three inner drains; 6.7 um fingers contacted at both ends keep the gate delay near 4 ps
+Xswp holdp trk inp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=6 ad=5.8 pd=41.74 as=7.733 ps=55.65 $ 22 to 51 ohm over the swing at slow, and that change with the level sets the HD3 at the sample; hold on the three inner drains; 6.7 um fingers contacted at both ends keep the gate delay near 4 ps
 Xswn holdn trk inn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=6 ad=5.8 pd=41.74 as=7.733 ps=55.65 $ same as the p side
 
 * cancel the switch charge
@@ -35,10 +35,10 @@ Xrbp gatep vbp vss sky130_fd_pr__res_high_po w=0.35 l=330 $ 300 kohm in 12 strip
 Xrbn gaten vbp vss sky130_fd_pr__res_high_po w=0.35 l=330 $ same as the p side
 
 * neutralize the follower gate charge
-* The follower slews in track and lags an 809 MHz input by up to 0.25 V at the sample, so its gate charge
-* shifts onto Cs as it recovers in hold. Each hold node takes that charge back from the opposite output.
-Xnp holdp outn sky130_fd_pr__cap_mim_m3_1 w=4.34 l=4.34 $ about 40 fF, set with the output load for a held gain of 0.95 to 1.03 at 809 MHz at every corner
-Xnn holdn outp sky130_fd_pr__cap_mim_m3_1 w=4.34 l=4.34 $ same as the p side
+* The follower lags an 809 MHz input while it tracks, and as it recovers in hold its gate charge moves onto Cs
+* and raises the held amplitude. Each hold node takes part of that charge back from the opposite output.
+Xnp holdp outn sky130_fd_pr__cap_mim_m3_1 w=4.12 l=4.12 $ about 36 fF, for a held gain of at least 0.95 at 809 MHz at slow
+Xnn holdn outp sky130_fd_pr__cap_mim_m3_1 w=4.12 l=4.12 $ same as the p side
 
 * bias the wells from replicas
 Xrepp vss holdp wellp wellp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ one eighth of the main follower

@@ -31,12 +31,6 @@ cwire_outn outn vss 40f $ estimated wire along the preamp array, as in the conve
 cwire_pre0 pre0p pre0n 5f $ estimated wire, as in the converter
 cwire_pre16 pre16p pre16n 5f $ estimated wire, as in the converter
 
-* output load of the track-and-hold, as in the converter
-* The held gain at 809 MHz rises from slow to fast by 0.1 with the array alone, more than its 0.08 window.
-* This load takes 0.04 of that from the fast corners.
-Xcloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 400 fF
-Xcloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ same as the p side
-
 * comparators on the latch clock
 xlatch1 pre1p pre1n lat t1 vdd vss latch
 xlatch2 pre2p pre2n lat t2 vdd vss latch

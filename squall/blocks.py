@@ -146,7 +146,8 @@ def held_deck(header, netlist, samples=SAMPLES):
     lines += [f'echo "{name} = ${"&"}{name}"' for name in
               ("supply_v", "tone_hz", "tone_n_hz", "amplitude_v", "phase_deg", "phase_n_deg", "tone_delay_s",
                "common_mode_v", "period_s", "clock_fall_s")]
-    lines += ["", "set wr_singlescale", "set wr_vecnames", "wrdata held.txt " + " ".join(HELD_VECTORS), ".endc", ".end"]
+    # 16 digits, so that the tiny steps at a clock edge still print as increasing times
+    lines += ["", "set numdgt=15", "set wr_singlescale", "set wr_vecnames", "wrdata held.txt " + " ".join(HELD_VECTORS), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
