@@ -29,8 +29,8 @@ Xbp2 vt pb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 nf=2 ad=1.305 as=2.61 pd=10.1
 Xbd vt vt vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=1.1 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ quarter of a tail, same density
 
 * loads
-Xloadp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=65.1 $ 15.3 kohm with its heads, gain 1.82 to 2.19 over the corners and crossings
-Xloadn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=65.1 $ as Xloadp
+Xloadp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=65.8 $ 15.4 kohm with its heads, gain 1.8 to 2.2 over the corners and crossings
+Xloadn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=65.8 $ as Xloadp
 
 * bleeders
 * They carry a third of each output's 60 uA, so that the larger loads leave the latch inputs near 1 V at slow,
