@@ -3,7 +3,7 @@ squall-sampler datasheet
 
 squall-sampler is a 4-bit, 200 MS/s sub-sampling flash ADC for the SKY130 process (sky130A, 1.8 V devices). It digitizes an input band at 800 to 822 MHz directly, with no mixer, by sampling it at a quarter of its centre frequency (m = 4), so the band folds to 0 to 22 MHz and an 809.375 MHz tone appears at 9.375 MHz in the output codes. It is built for the baseband of an impulse-radio receiver.
 
-The track-and-hold carries the design. Its NMOS switch has a half-size dummy, and its PMOS source follower restores its own gain with a small extra device driven from the opposite half, while small replica followers bias the follower's n-well. A res_high_po ladder, 17 preamplifiers, 15 StrongARM latches and a bubble-correcting encoder follow it. The track-and-hold core is drawn and extracted. The other analog blocks are hand-written SPICE, and the encoder is synthesisable SystemVerilog that passes through the sky130_fd_sc_hd flow.
+The track-and-hold carries the design. Its NMOS switch has a half-size dummy, and its PMOS source follower restores its own gain with a small extra device driven from the opposite half, while small replica followers bias the follower's n-well. A res_high_po ladder, 17 preamplifiers of gain 2 whose outputs are shorted while the track-and-hold tracks, 15 StrongARM latches and a bubble-correcting encoder follow it. The track-and-hold core is drawn and extracted. The other analog blocks are hand-written SPICE, and the encoder is synthesisable SystemVerilog that passes through the sky130_fd_sc_hd flow.
 
 Block diagram
 -------------
@@ -12,13 +12,14 @@ Block diagram
 
                CLK ──> clkgen ──┬─ trk, trk_b (switch, dummy) ──────────┐
                                 ├─ lat (latch clock) ───────────────┐   │
+                                ├─ prst_b (preamp reset) ───────────┤   │
                                 └─ enc_clk (CLK inverted) ──────┐   │   │
     INP,INN ─> tha (switch+dummy, Cs, self-biased PMOS follower, │   │   │
                replica well bias) ─ OUTP,OUTN ─> 17 x preamp ──> 15 x latch ─ t[15:1] ─> encoder ─> D[3:0]
     VREFP,VREFN ─> ladder (16 x res_high_po) ─ taps ───┘
     IBIAS ─> bias (mirrors for tha, preamp tails)
 
-The sample is taken when trk falls, on CLK's falling edge. The latches fire on CLK's rising edge, 2.5 ns later, and the encoder registers their outputs on the next falling edge of CLK. D is valid two cycles after its sample.
+The sample is taken when trk falls, on CLK's falling edge. prst_b shorts the preamp outputs while trk is high and releases them 0.13 to 0.17 ns after the sample, so that each preamp starts from balance. The latches fire on CLK's rising edge, 2.5 ns after the sample, and the encoder registers their outputs on the next falling edge of CLK. D is valid two cycles after its sample.
 
 Ports
 -----
@@ -67,7 +68,7 @@ One row is not met. The preamplifier gain is 1.42 to 1.68 where the specificatio
 Track-and-hold distortion
 -------------------------
 
-The follower slews in track, because the comparator array loads each output with about 800 fF, and at the sample it lags the hold node by up to 0.25 V. As it recovers in hold, its gate charge moves onto the hold capacitor, and the distortion of the held output comes from that charge rather than from the switch. A 125 fF capacitor from each hold node to the opposite output takes most of it back, and the clock generator leaves 1.2 ns of track at slow, so that the lag does not depend on the sample before. The neutralization is 1.8 times what would match the held amplitude to the input, so the held amplitude at 809 MHz is 0.83 of the input at slow and 0.87 at typical. The design failures describe the runs that found this.
+The sampling switch sets the distortion at the sample. Its on-resistance changes from 22 to 51 ohm over the swing at slow, and the current into the hold capacitor drops a voltage across it that depends on the level, so the hold nodes carry about -44 dBc of HD3 when the sample is taken. The follower lags the 809 MHz input while it tracks, because the comparator array loads each output with about 0.7 pF. As it recovers in hold, its gate charge moves onto the hold capacitor and raises the held amplitude, and a 36 fF capacitor from each hold node to the opposite output takes part of that charge back. That capacitor sets the held gain at 809.375 MHz, from HELDRANGE over the corners, so a full-scale input reaches codes 0 and 15 at every corner. A larger capacitor also takes back more of the HD3 that the follower adds as it settles, but it would lower the held gain at slow below 0.95, so the 48 dB stretch row is met at typical alone. The design failures describe the runs that found this.
 
 The figures below are SFDR of the held output outp - outn, read 2.3 ns after each sample, on the extracted cell at full scale.
 
@@ -141,7 +142,7 @@ Layout
 
 .. image:: tha_layout.png
 
-The track-and-hold core is drawn by ``layout/tha.py`` with klayout.db, 55.43 by 141.75 um. Its hold and coupling capacitors are each one common-centroid array, the halves' units interleaved and ringed by dummy units, its switch gate fingers are contacted at both ends, its followers and replicas have dummy poly at their ends, and its current sources are interdigitated. It is mirrored about the vertical axis except where the halves' nets cross it. It is clean in the kit's KLayout deck and in Magic, and netgen matches it to ``cells/tha.sp``. ``signoff/tha.toml`` signs it off with the row ``tha_sfdr`` on the extracted cell.
+The track-and-hold core is drawn by ``layout/tha.py`` with klayout.db, 51.40 by 141.75 um. Its hold and coupling capacitors are each one common-centroid array, the halves' units interleaved and ringed by dummy units, its switch gate fingers are contacted at both ends, its followers and replicas have dummy poly at their ends, and its current sources are interdigitated. It is mirrored about the vertical axis except where the halves' nets cross it. It is clean in the kit's KLayout deck and in Magic, and netgen matches it to ``cells/tha.sp``. ``signoff/tha.toml`` signs it off with the row ``tha_sfdr`` on the extracted cell.
 
 Encoder
 -------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of squall-sampler was reviewed before design work began, by reviewers who had no part in it and had only the specification and the plan. Each finding below was shown on a concrete case. A second reading of the plan added cases 11 to 13. The revisions made during the first transistor-level cut (ladder moved to 0.70 to 1.10 V, 300 fF hold capacitors, neutralization capacitors, the coupling and bias of the extra device, the inverted encoder clock, larger preamp pairs) were reviewed in the same way, which added cases 14 and 15. A review of the first whole converter, and its runs at the crossed corners of the supply, temperature and passive ranges, added cases 16 to 26. A review of the drawn track-and-hold and of the measurement code's tests added cases 27 to 34. The table gives each failing case, its severity, the fix that went into the design and the run or test that covers it. "Open" means that the covering run is not built yet, and the item stands in ``signoff/pending``.
+The plan of squall-sampler was reviewed before design work began, by reviewers who had no part in it and had only the specification and the plan. Each finding below was shown on a concrete case. A second reading of the plan added cases 11 to 13. The revisions made during the first transistor-level cut (ladder moved to 0.70 to 1.10 V, 300 fF hold capacitors, neutralization capacitors, the coupling and bias of the extra device, the inverted encoder clock, larger preamp pairs) were reviewed in the same way, which added cases 14 and 15. A review of the first whole converter, and its runs at the crossed corners of the supply, temperature and passive ranges, added cases 16 to 26. A review of the drawn track-and-hold and of the measurement code's tests added cases 27 to 34, and a review of the comparator array's load, the encoder's sign-off and the tests added cases 35 to 46. The table gives each failing case, its severity, the fix that went into the design and the run or test that covers it. "Open" means that the covering run is not built yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,63 @@ The plan of squall-sampler was reviewed before design work began, by reviewers w
      - major
      - The hold and coupling capacitors are each one common-centroid array, interleaved and ringed by dummy units. The switches have six 6.7 um fingers and the dummies three, each contacted at both ends (about 4 ps). The followers and replicas have dummy poly at their ends, the current sources are interdigitated, the bias resistors have dummy stripes and every ring has metal all round.
      - ``tests/test_layout.py`` (centroids on the axis within 5 nm, both-ended gate contacts, device sizes against the schematic); DRC and LVS of ``signoff/tha.toml``. Run.
+   * - 35
+     - An NMOS switch cannot reset the preamp outputs at 1.71 V and -40 C. The outputs sit near vdd - 0.65 V, where nfet_01v8 of 10/0.15 um reads 24 Mohm and its lvt variant 332 kohm at ss, against the 25 kohm that settles 1.2 V to 25 mV in 1.2 ns.
+     - major
+     - A pfet_01v8_lvt switch with its n-well at vdd, driven by ``prst_b`` from its own NAND and inverters in the clock generator. prst_b rises after trk falls and within 0.2 ns of it.
+     - ``clkgen`` prints release_ps, held by the project row ``preamp_reset_release`` at every corner and crossing; ``converter`` code_error_mv and ``statics`` offset at slow and fast. Run.
+   * - 36
+     - The preamplifier gain was 1.42 to 1.68 against the specification's 2. Larger loads left the preamps remembering the tracking swing at the latch edge.
+     - major
+     - The preamp outputs are shorted while the track-and-hold tracks, and the loads are 15.3 kohm with 20 uA PMOS bleeders, for a gain of 1.8 to 2.2.
+     - ``ladder`` rows ``preamp_gain_low`` and ``preamp_gain_high`` at every corner, and at the crossings of ``make crossed``. Run.
+   * - 37
+     - A full-scale input never reached codes 0 and 15. The neutralization held the gain at 809 MHz to 0.83 at slow and 0.87 at typical, so the stated 0.8 Vpp full scale was not the converter's.
+     - major
+     - The neutralization capacitor is smaller, set against the comparator array's load with the preamp outputs reset.
+     - ``tha`` prints held_gain, held by the rows ``held_gain_min`` and ``held_gain_max``; ``converter`` prints code_min and code_max, held by ``code_min`` and ``code_max``. Run.
+   * - 38
+     - The design failures said that most of the track-and-hold's HD3 arrives during the hold. A run at slow showed the hold nodes' HD3 worst 50 ps after the sample.
+     - minor
+     - Lever runs found the sampling switch's on-resistance, which changes with the input level, as the source of the HD3 at the sample. The comments, the datasheet and the design failures now say so.
+     - ``python3 -m squall.levers`` (runs in the design failures); ``tests/test_levers.py``. Run.
+   * - 39
+     - An encoder whose first register leaves bits 15 and 14 out of reset passed both benches, because ``if (top_bit[k])`` reads an unknown as false.
+     - major
+     - The Gray step masks each code with its top bit, so an unknown reaches D. The bench drives level 15 into the reset in the middle of the run.
+     - ``tests/test_encoder.py`` planted slips from ``tests/cases/``; ``encoder`` bench. Run.
+   * - 40
+     - The encoder bench checked only the 2800 words whose corrected form is a clean thermometer, so an encoder with no Gray step passed.
+     - major
+     - The bench checks all 32768 words against the model's encoding, written to the run folder by ``squall/encoder_bench.py``.
+     - ``encoder`` bench; ``tests/test_encoder.py`` planted slip without the Gray step. Run.
+   * - 41
+     - RST_N reached every flop directly, and a false path hid recovery and removal, which failed by 0.03 and 0.04 ns.
+     - major
+     - A two-flop reset synchronizer, asserted at once and released on the clock. The false path is gone, and the printed slack covers recovery and removal.
+     - ``encoder_flow`` setup and hold slack rows; ``tests/test_encoder.py``. Run.
+   * - 42
+     - Magic found 40 licon.8a errors in the routed encoder, all inside clkdlybuf4s15_1 port buffers, while the router counted none. The flow parser also read antenna violations as none and accepted a typical Liberty view.
+     - major
+     - The cell is kept out with DONT_USE_CELLS, Magic's DRC of the routed GDS is held at zero by the row ``encoder_drc``, antenna violations are counted with the routing violations, and the Liberty files must be those that the flow's configuration names.
+     - ``encoder_flow``; ``tests/test_encoder.py``. Run.
+   * - 43
+     - Twelve of 24 one-line mutants of the measurement code survived the unit tests, ten of them real gaps: the folding of a tone in the upper half of a zone, the noise totals' tolerance, the first held sample, the number format between 10 and 100, a latch level at a third of vdd, the wiring pairs without the MIM plates, the yield report's channel, the jitter crossing of a curve that starts below 21 dB, and the two scripts' entry points.
+     - minor
+     - A short test with a known answer closes each gap. No measurement code had to change.
+     - ``tests/test_model.py``, ``test_blocks.py``, ``test_rows.py``, ``test_statics.py``, ``test_wiring.py``, ``test_yield.py``, ``test_curves.py`` and ``test_encoder.py``; each test was run against its mutant on a copy. Run.
+   * - 44
+     - ``signoff sim signoff/squall.toml converter --corner slow`` exited 1, because a true code error of 0.28 mV read as unmeasured against the 12.5 mV row.
+     - minor
+     - The converter bench lists code_error_mv in ``as_printed``.
+     - ``signoff sim`` of the converter at each corner. Run.
+   * - 45
+     - The constraints' comment and the documents gave different latch delays from different runs.
+     - minor
+     - The constraints give only the input window that the converter's rows hold, and the documents give the delays of one named run.
+     - ``converter`` rows ``latch_delay_min`` and ``latch_delay_max``. Run.
+   * - 46
+     - The README read as a run report of 202 lines.
+     - minor
+     - The README is a user guide. The drawn cell, the run comparisons and the run times moved into ``doc/layout.rst`` and ``doc/runs.rst``.
+     - Reading of the documents. Done.

@@ -3,7 +3,7 @@ Drawn track-and-hold
 
 .. image:: tha_layout.png
 
-The track-and-hold core is drawn by ``layout/tha.py`` with klayout.db into ``build/gds/tha.gds`` (``make gds``). The cell is 55.43 by 141.75 um. Its halves are mirrored about the vertical axis wherever their nets do not interleave. ``make layout-picture`` draws the picture above with ``layout/plot.py``.
+The track-and-hold core is drawn by ``layout/tha.py`` with klayout.db into ``build/gds/tha.gds`` (``make gds``). The cell is 51.40 by 141.75 um. Its halves are mirrored about the vertical axis wherever their nets do not interleave. ``make layout-picture`` draws the picture above with ``layout/plot.py``.
 
 Floor plan
 ----------
@@ -12,7 +12,7 @@ From the bottom up, the cell holds:
 
 - the sampling switches, each with its half-size dummy beside it, in one substrate ring
 - the hold capacitors of both halves, one common-centroid array of 6 um cap_mim_m3_1 units on a vss plate
-- each follower and its replica, each in an n-well of its own inside an n-tap ring, the pair inside a substrate ring, with the 7.915 um neutralization unit beside them
+- each follower and its replica, each in an n-well of its own inside an n-tap ring, the pair inside a substrate ring, with the 4.12 um neutralization unit beside them
 - the current sources of both halves interdigitated in one row, with the replica sources and extra devices at its ends, all in one vdd well
 - the coupling capacitors of both halves, one common-centroid array of 6.2 um units
 - the two 300 kohm bias resistors as a matched pair beside the axis, each twelve res_high_po stripes 0.35 um wide, with a dummy stripe outside each
@@ -48,11 +48,11 @@ Wiring
 
 The track-and-hold's schematic carries no estimated wire loads. The 40 fF estimate of the wire along the preamp array sits on each output one level up, in ``cells/flash.sp``, ``cells/tha_load.sp`` and the ladder bench. The 40 fF estimates of the follower n-well junctions are replaced by what Magic extracts.
 
-Magic extracts 425 fF of wiring capacitance in the cell (``tha.wiring_fF``), but not all of it is wiring. Magic counts the met4 plate over the met3 plate inside every MIM unit (4.2 fF for a 6 um unit), which the kit's MIM model already holds. That is 77.1 fF in all, of which 16.8 fF is on each hold node, 16.1 fF between each extra device gate and the opposite output and 5.6 fF between each hold node and the opposite output. Without the plates the wiring is 347.9 fF. Its largest parts are 38 fF from vdd to vss, 26.5 fF from each output to vss, 23.5 fF on each well, 21 to 22 fF from each hold node to vss and 13 to 14 fF from each extra device gate to vss. The first drawing, with each half's capacitors on its own side, had 252 fF without the plates.
+Magic extracts 412.8 fF of wiring capacitance in the cell (``tha.wiring_fF``), but not all of it is wiring. Magic counts the met4 plate over the met3 plate inside every MIM unit (4.2 fF for a 6 um unit), which the kit's MIM model already holds. That is 69.2 fF in all, of which 16.8 fF is on each hold node, 16.2 fF between each extra device gate and the opposite output and 1.7 fF between each hold node and the opposite output. Without the plates the wiring is 343.7 fF. Its largest parts are 38 fF from vdd to vss, 25 fF from each output to vss, 23.5 fF on each well, 20.5 to 21 fF from each hold node to vss and 13 to 14 fF from each extra device gate to vss. The first drawing, with each half's capacitors on its own side, had 252 fF without the plates.
 
 ext2spice also gives one finger of each dummy switch, whose source and drain are both the hold node, the whole hold node's diffusion again, which the switch and dummy fingers already list. That is 11.0 um2 and 70 um of extra diffusion on each hold node, about 14.6 fF of junction at the 0.43 V input common mode. It is not part of the wiring figure, but every run on the extracted cell carries it, so the hold nodes there are loaded slightly more than on silicon.
 
-The figures of this section come from ``make wiring`` on the layout of commit 8f95864, which extracts the cell with ``signoff extract signoff/tha.toml tha`` and reads ``build/extracted/tha.spice`` with ``python3 -m squall.wiring``.
+The figures of this section come from ``make wiring`` on the layout of commit 675baa5, which extracts the cell with ``signoff extract signoff/tha.toml tha`` and reads ``build/extracted/tha.spice`` with ``python3 -m squall.wiring``.
 
 Schematic against extracted
 ---------------------------

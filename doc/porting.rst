@@ -29,17 +29,17 @@ squall-sampler ports the converter of "A sub-sampling 4-bit 1.056-GS/s flash ADC
      - 17 preamplifiers, two of them dummies, no interpolation or averaging
      - Averaging is not needed at 4 bits with the device areas used. Offset is met by area alone, which keeps every threshold's error local and easy to verify.
    * - Preamplifier gain of about 2
-     - Source-degenerated pairs with split tails, gain 1.4 to 1.7 over the corners
-     - The follower's output common mode moves from 0.75 V (fast) to 1.11 V (slow) against a fixed ladder, so each pair is steered at its threshold away from typical. Undegenerated pairs whose tails left saturation at the low taps moved the outer thresholds by up to 2.3 LSB. Degeneration holds them within 10 mV at the sign-off corners and fs, at the cost of gain, and the comparator offset is 5.9 to 6.1 mV sigma. Gain 2 was reached with larger loads and bleeders, but the preamps then remembered the tracking swing at the latch edge, and narrower inputs or more current moved the fs thresholds (see the design failures).
+     - Source-degenerated pairs with split tails, 15.3 kohm loads with PMOS bleeders, and a PMOS switch that shorts the outputs while the track-and-hold tracks, gain 1.8 to 2.2 over the corners
+     - The follower's output common mode moves from 0.75 V (fast) to 1.11 V (slow) against a fixed ladder, so each pair is steered at its threshold away from typical. Undegenerated pairs whose tails left saturation at the low taps moved the outer thresholds by up to 2.3 LSB, and degeneration holds them within 10 mV at the sign-off corners and fs. Loads large enough for gain 2 made the preamps remember the tracking swing at the latch edge until the outputs were shorted in track. The bleeders keep the latch inputs near 1 V at slow.
    * - Latch with dynamic offset cancellation (section 3.3)
      - StrongARM comparator and NAND SR latch, no cancellation
      - The offset budget of 8 mV sigma is met by the preamp gain and device area.
    * - MOS hold switch with a half-size dummy
      - Kept, an nfet_01v8 of 40 um with a half-size dummy driven by trk_b, and a 300 fF cap_mim_m3_1 hold capacitor
-     - Ron x Cs is about 17 ps at the top of the swing at the slow corner, well below what would set SFDR. The capacitor is twice the first estimate because the follower's gate charge is comparable to it.
+     - The switch's on-resistance changes from 22 to 51 ohm over the swing at slow, and that change sets the HD3 that the hold nodes carry at the sample. The capacitor is twice the first estimate because the follower's gate charge is comparable to it.
    * - No neutralization of the follower input
-     - A 70 fF capacitor from each hold node to the opposite follower output
-     - The follower's bandwidth (about 650 MHz) is below the 809 MHz input, so its gate charge at the sampling edge is not the settled one and moves onto the floating hold node. The opposite output takes that charge back, and the held amplitude stays within 5 % of the input.
+     - A 36 fF capacitor from each hold node to the opposite follower output
+     - The follower's bandwidth is below the 809 MHz input, so it lags at the sample, and as it recovers in hold its gate charge moves onto the floating hold node and raises the held amplitude. The opposite output takes part of that charge back, which sets the held gain at 809 MHz to 0.97 to 1.03 over the corners.
    * - Reference ladder
      - 16 res_high_po segments from 0.73 V to 1.13 V, driven through 10 ohm
      - The ladder is centred near the follower's output common mode at typical (0.92 V), which the lvt follower sets with a Vsg of 0.49 V above the 0.43 V input common mode. The input common mode and the ladder sit 30 mV above their first values, so that the preamp tails at fs stay near saturation.

@@ -9,31 +9,7 @@ The table of results in the README comes from ``.ci/run`` on a clean clone of co
 The design's own rows
 ---------------------
 
-The rows below are the design's own, from the reviews of its plan and of the first converter. Their figures come from the same run, with the extracted track-and-hold.
-
-=================================================================================  ================  =====================  =====================  =====================  =====================  ============
-Row                                                                                Limit             typical                slow                   fast                   fs                     Bench
-=================================================================================  ================  =====================  =====================  =====================  =====================  ============
-Follower gain                                                                      0.97 to 1.03      0.992                  1.001                  0.981                  0.992                  follower
-Loop gain of the cross-coupling                                                    below 0.1         0.083                  0.074                  0.089                  0.091                  follower
-n-well to output difference at the operating point                                 at most 30 mV     0.56 mV                0.44 mV                0.69 mV                0.76 mV                follower
-Current source Vsd - Vdsat over a full-scale cycle                                 at least 50 mV    523 mV                 268 mV                 764 mV                 651 mV                 tha
-Extra device Vsd - Vdsat over a full-scale cycle                                   at least 50 mV    409 mV                 162 mV                 649 mV                 533 mV                 tha
-Held output movement after the latch edge, with kickback                           at most 12.5 mV   5.01 mV                1.63 mV                3.80 mV                3.07 mV                converter
-Largest distance of a held sample from a threshold that its code crosses wrongly   at most 12.5 mV   0.68 mV                0.28 mV                5.65 mV                6.01 mV                converter
-Latency, codes against an ideal quantization of the held samples                   exactly 2 cycles  2                      2                      2                      2                      converter
-Last comparator decision before trk rises                                          at least 0.2 ns   0.58 ns                0.43 ns                0.45 ns                0.45 ns                converter
-Delay from the latch edge to a thermometer bit, within the encoder's input delays  0.15 to 1.25 ns   0.24 to 0.32 ns        0.33 to 0.85 ns        0.19 to 0.28 ns        0.24 to 0.37 ns        converter
-Largest comparator threshold error, no mismatch                                    at most 12.5 mV   1.59 mV                4.75 mV                0.67 mV                10.03 mV               ladder
-DNL and INL from the model, trip points with no mismatch                           at most 0.25 LSB  0.001 and 0.001        0.003 and 0.004        0.016 and 0.022        0.071 and 0.096        ladder
-Ladder LSB                                                                         49 to 51 mV       49.75 mV               49.78 mV               49.72 mV               49.75 mV               ladder
-Preamplifier gain at thresholds 1, 8 and 15                                        1.8 to 2.2        1.56 to 1.57, not met  1.56 to 1.57, not met  1.42 to 1.45, not met  1.52 to 1.68, not met  ladder
-Hold window, trk fall to trk rise                                                  3.2 to 4.2 ns     3.43 ns                3.82 ns                3.24 ns                3.34 ns                clkgen
-enc_clk rise after CLK's fall                                                      0 to 500 ps       103 ps                 140 ps                 87 ps                  93 ps                  clkgen
-n-well to output difference at the end of start-up                                 at most 30 mV                            1.32 mV                                                              startup
-Output common mode less input common mode at the end of start-up                   300 to 700 mV                            667 mV                                                               startup
-Track-and-hold SFDR in each of 4 mismatch samples, 810 MHz                         at least 40 dB                           51.17 dB                                                             tha_mismatch
-=================================================================================  ================  =====================  =====================  =====================  =====================  ============
+The design's own rows, from the reviews of its plan, of the first converter and of the comparator array's load, are in the datasheet's table of rows (section Characteristics), beside the specification's, with the figures of the same run at every corner.
 
 Notes on the run
 ----------------
