@@ -47,11 +47,11 @@ Temperature                            -40 to 85 C
 Input band                             800 to 822 MHz (folds to 0 to 22 MHz)
 Input source                           50 ohm a side
 Input common mode                      0.43 V
-Full scale                             0.8 Vpp differential (0.2 V peak a side)
+Full scale                             0.8 Vpp differential (0.2 V peak a side), with a held gain of 0.97 to 1.03 at 809.375 MHz
 Reference ends                         1.13 V and 0.73 V, through 10 ohm or less
 Bias current                           20 uA
 Clock                                  200 MHz, 50 % duty, 50 ps edges through 50 ohm
-Clock jitter for SNDR of 21 dB         at most 13.1 ps rms (model, see below)
+Clock jitter for SNDR of 21 dB         at most 14.0 ps rms (model, see below)
 =====================================  ==============================================
 
 The sign-off corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low). The project adds fs (fast PMOS, slow NMOS, 1.8 V, 27 C), where the follower sits lowest against the preamp tails.
@@ -63,22 +63,22 @@ The table gives every row of the specification and every row of the design's own
 
 .. include:: datasheet_rows.rst
 
-One row is not met. The preamplifier gain is 1.42 to 1.68 where the specification names 2, and ``preamp_gain_low`` stands in ``signoff/pending`` as out of reach after three recorded attempts (the design failures describe them). The other rows of the preamplifier (threshold error, offset sigma, code error) are met with the lower gain. The track-and-hold meets its 48 dB stretch row at every corner.
+One row is not met. The code error at the latch edge is 14.87 mV at fast against its 12.5 mV row (11.89 mV at typical), and ``code_error`` stands in ``signoff/pending`` as out of reach after three recorded attempts (the design failures describe them). At 85 C the follower still approaches the held level at the latch edge, and the preamps, whose outputs are reset at the sample, cannot forget that approach in 2.5 ns with a gain of 2. The preamplifier gain is 1.84 to 2.18 at the sign-off corners and fs. The held gain at 809.375 MHz is 0.966 to 1.026, so a full-scale input reaches codes 0 and 15 at every corner. The SNDR stretch row is met at every corner and the SFDR stretch row at typical only, because the held-gain rows bind.
 
 Track-and-hold distortion
 -------------------------
 
-The sampling switch sets the distortion at the sample. Its on-resistance changes from 22 to 51 ohm over the swing at slow, and the current into the hold capacitor drops a voltage across it that depends on the level, so the hold nodes carry about -44 dBc of HD3 when the sample is taken. The follower lags the 809 MHz input while it tracks, because the comparator array loads each output with about 0.7 pF. As it recovers in hold, its gate charge moves onto the hold capacitor and raises the held amplitude, and a 36 fF capacitor from each hold node to the opposite output takes part of that charge back. That capacitor sets the held gain at 809.375 MHz, from HELDRANGE over the corners, so a full-scale input reaches codes 0 and 15 at every corner. A larger capacitor also takes back more of the HD3 that the follower adds as it settles, but it would lower the held gain at slow below 0.95, so the 48 dB stretch row is met at typical alone. The design failures describe the runs that found this.
+The sampling switch sets the distortion at the sample. Its on-resistance changes from 22 to 51 ohm over the swing at slow, and the current into the hold capacitor drops a voltage across it that depends on the level, so the hold nodes carry about -44 dBc of HD3 when the sample is taken. The follower lags the 809 MHz input while it tracks, because the comparator array loads each output with about 0.7 pF. As it recovers in hold, its gate charge moves onto the hold capacitor and raises the held amplitude, and a 36 fF capacitor from each hold node to the opposite output takes part of that charge back. That capacitor sets the held gain at 809.375 MHz, from 0.966 at slow to 1.026 at fast (0.971 to 1.026 at the crossings of ``make crossed``), so a full-scale input reaches codes 0 and 15 at every corner. A larger capacitor also takes back more of the HD3 that the follower adds as it settles, but it would lower the held gain at slow below 0.95, so the 48 dB stretch row is met at typical alone. The design failures describe the runs that found this.
 
 The figures below are SFDR of the held output outp - outn, read 2.3 ns after each sample, on the extracted cell at full scale.
 
 ==============================================================  ============  ===================================
 Condition                                                       SFDR          Run
 ==============================================================  ============  ===================================
-809.375 MHz, least of slow, typical, fast and fs                48.50 dB      tha bench, ``.ci/run`` of fc5be97 (fs)
-803.125 and 821.875 MHz at slow, the edges of the band          54.58, 48.21  ``python3 -m squall.levers``, 8f95864
-Worst crossing of process, supply, temperature and passives     45.38 dB      ``make crossed``, ss, 1.71 V, 85 C
-Least of 20 mismatch draws at slow, 810 MHz                     49.59 dB      ``make tha-mismatch``, 8f95864
+809.375 MHz, least of slow, typical, fast and fs                42.79 dB      tha bench, ``.ci/run`` of 427f95e (slow)
+803.125 and 821.875 MHz at slow, the edges of the band          43.26, 41.61  ``python3 -m squall.levers --extracted``, 44d3e03
+Worst crossing of process, supply, temperature and passives     41.61 dB      ``make crossed``, b856911, ss, 1.71 V, 85 C
+Least of 20 mismatch draws at slow, 810 MHz                     41.84 dB      ``make tha-mismatch``, b856911
 ==============================================================  ============  ===================================
 
 Model
@@ -86,27 +86,27 @@ Model
 
 The model (``squall/model.py``) gives the figures that a 64-sample transistor run cannot: DNL and INL from mismatch samples, long records, and the clock jitter that the converter tolerates. It takes the held sample as the input through the follower's polynomial at an aperture delay after the sampling edge, adds the kT/C noise and the clock jitter (2 pi fin sigma_t times the slope), compares it with the 15 thresholds made of the ladder taps and each comparator's offset, and encodes the result with the same majority bubble correction, Gray and binary steps as the encoder.
 
-The ``model`` bench fits its parameters at typical from block simulations in the same run: a held record of the track-and-hold behind its comparator array, the trip points of the 15 comparators with the ladder taps, and two .noise runs of the track-and-hold. It then runs the whole converter on transistors and compares the two. The figures below come from the ``model`` bench of the ``.ci/run`` of commit fc5be97.
+The ``model`` bench fits its parameters at typical from block simulations in the same run: a held record of the track-and-hold behind its comparator array, the trip points of the 15 comparators with the ladder taps, and two .noise runs of the track-and-hold. It then runs the whole converter on transistors and compares the two. The figures below come from the ``model`` bench of the ``.ci/run`` of commit 427f95e.
 
 =====================================================  =====================  ============================
 Figure at typical                                      Value                  Source
 =====================================================  =====================  ============================
-SNDR of the model, noise and jitter off                24.12 dB               model
-SNDR of the converter                                  24.89 dB               transistors
-Difference (row ``model_agreement``, at most 1.5 dB)   0.76 dB
-Follower gain, held over input                         0.883                  fit to held samples
-Cubic term of the follower                             -0.032 /V\ :sup:`2`    fit to held samples
-Aperture after CLK's falling edge                      49.9 ps                fit to held samples
-kT/C noise on the hold nodes                           107 uV rms             estimate from .noise
-Follower noise in hold                                 124 uV rms             estimate from .noise
-Noise at the held output                               156 uV rms             estimate from .noise
-Clock jitter for 21 dB at 809.375 MHz                  13.1 ps rms            model with the noise estimate
+SNDR of the model, noise and jitter off                25.27 dB               model
+SNDR of the converter                                  25.89 dB               transistors
+Difference (row ``model_agreement``, at most 1.5 dB)   0.63 dB
+Follower gain, held over input                         1.026                  fit to held samples
+Cubic term of the follower                             -0.100 /V\ :sup:`2`    fit to held samples
+Aperture after CLK's falling edge                      64.8 ps                fit to held samples
+kT/C noise on the hold nodes                           116 uV rms             estimate from .noise
+Follower noise in hold                                 139 uV rms             estimate from .noise
+Noise at the held output                               183 uV rms             estimate from .noise
+Clock jitter for 21 dB at 809.375 MHz                  14.0 ps rms            model with the noise estimate
 Same with ideal quantization alone                     14.4 ps rms            equation
 =====================================================  =====================  ============================
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the kT/C noise is an estimate from .noise. The sampled noise is taken as the noise on the hold nodes in track, integrated from 1 kHz to 100 GHz, passed through the follower's gain, plus the follower's own output noise in hold over the same band. The res_high_po bias resistors of the extra devices give 1.0 % of the follower noise power, and the bench fails if the poly resistors give none. Its power lies 39 dB below that of the quantization noise (14.4 mV rms).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the kT/C noise is an estimate from .noise. The sampled noise is taken as the noise on the hold nodes in track, integrated from 1 kHz to 100 GHz, passed through the follower's gain, plus the follower's own output noise in hold over the same band. The res_high_po bias resistors of the extra devices give 1.1 % of the follower noise power, and the bench fails if the poly resistors give none. Its power lies 38 dB below that of the quantization noise (14.4 mV rms).
 
-The jitter bound is found by bisection on the SNDR of 1600 records of 64 samples, each with a random starting phase, with the transistor-derived thresholds and follower and the noise estimate included. It lies below the bound for ideal quantization because the model's SNDR without jitter is 24.1 dB, against 25.7 dB for an ideal quantizer at full scale. The held amplitude at 809 MHz is 0.883 of the input, which the neutralization trades for less distortion, and the comparators' offsets add their own error.
+The jitter bound is found by bisection on the SNDR of 1600 records of 64 samples, each with a random starting phase, with the transistor-derived thresholds and follower and the noise estimate included. It lies below the bound for ideal quantization because the model's SNDR without jitter is 25.0 dB over those records, against 25.7 dB for an ideal quantizer at full scale: the follower's cubic term and the comparators' offsets add their own error.
 
 Curves
 ------

@@ -16,7 +16,7 @@ Notes on the run
 
 The converter deck starts with CLK high, so that its operating point is solved in track. Started in hold, as in earlier runs, the floating hold nodes began near ground and the extra devices' gate bias recovered through the whole record, which cost 0.04 dB (fs) to 2.1 dB (typical) of SNDR. The design failures give the details (section Converter record taken while the extra devices' bias recovered). Every converter figure of this run comes from the corrected deck.
 
-In the same run, the follower's output common mode is 0.92 V at typical, 1.11 V at slow, 0.75 V at fast and 0.79 V at fs. The pedestal of one half is 9.8 to 16.5 mV and that of the differential output 4.1 to 5.4 mV. trk falls in 55 to 57 ps, and the dummy lags it by 11 to 38 ps.
+In the same run, the follower's output common mode is 0.92 V at typical, 1.11 V at slow, 0.75 V at fast and 0.78 V at fs. The pedestal of one half is 11.7 to 21.2 mV, and the differential output held from a full-scale DC input lies 11.7 to 32.3 mV below its tracked level (the smaller neutralization capacitor no longer offsets the follower's charge at DC as the 125 fF one did). trk falls in 55 to 57 ps, and the dummy lags it by 12 to 39 ps. prst_b releases the preamp outputs 127 to 165 ps after trk falls.
 
 The start-up bench cannot show a start-up as long as its row's limit, and a start-up slower than it can show fails the bench, as the design failures explain (section Start-up bench timed out in CI).
 
@@ -46,7 +46,7 @@ The encoder bench (2 min time-out) ended too soon for the half-second sampling t
 Longer runs
 -----------
 
-Four longer runs are make targets outside CI, and each writes a record in ``doc/`` that gives its command and its figures. The records were last made with the circuit and layout of commit 8f95864.
+Four longer runs are make targets outside CI, and each writes a record in ``doc/`` that gives its command and its figures. The crossed corners, the trk sweep and the mismatch record were last made with the circuit and layout of commit b856911, and the yield record with those of commit 427f95e, which differ from b856911 only in the planted faults. ``make wiring`` ran on the layout of commit 675baa5, which those commits keep.
 
 ======================================  =====================  =================================================================
 Record                                  Written by             Track-and-hold
@@ -60,4 +60,4 @@ Track-and-hold SFDR under mismatch      ``make tha-mismatch``  extracted
 Track-and-hold mismatch
 -----------------------
 
-The held output cancels the second harmonic of each half (-24 dBc alone at slow) only while the halves match, which is why the row draws mismatch. Every finger of the extracted cell is a device with its own draw. The short bench ``benches/tha_mismatch.sp`` behind Track-and-hold SFDR under mismatch runs one cycle of warm-up and no pedestal steps. Its tone folds to 10 MHz, beside the 9.375 MHz of the tha bench, and its nominal SFDR at slow is 53.26 dB against the tha bench's 53.32 dB.
+The held output cancels the second harmonic of each half (-24 dBc alone at slow) only while the halves match, which is why the row draws mismatch. Every finger of the extracted cell is a device with its own draw. The short bench ``benches/tha_mismatch.sp`` behind Track-and-hold SFDR under mismatch runs one cycle of warm-up and no pedestal steps. Its tone folds to 10 MHz, beside the 9.375 MHz of the tha bench. In the record of commit b856911 the 20 samples at slow give 41.84 to 43.46 dB, against 42.79 dB for the tha bench with no mismatch in the ``.ci/run`` of commit 427f95e.
