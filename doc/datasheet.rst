@@ -133,7 +133,7 @@ DNL and INL of the first mismatch sample of the statics bench at typical, from t
 
 .. image:: yield.png
 
-Worst DNL and INL of each of 200 mismatch samples at typical, from the model fed with each sample's transistor offsets and taps (``make yield`` with the circuit and layout of commit 8f95864, written up in ``doc/yield.rst``). 99.0 % of the samples lie within both limits. Sample 191 has a DNL of 0.67 LSB and sample 166 an INL of 0.505 LSB.
+Worst DNL and INL of each of 200 mismatch samples at typical, from the model fed with each sample's transistor offsets and taps (``make yield`` with the circuit and layout of commit 427f95e, written up in ``doc/yield.rst``). Every sample lies within both limits, the worst at 0.531 LSB of DNL and 0.432 LSB of INL, and the offset sigma of channel 8 is 4.56 mV.
 
 The curves of the model are drawn by ``make curves`` from the parameters that the ``model`` bench of the ``.ci/run`` of commit fc5be97 wrote beside its run (``model.json``), and from the first statics sample of the same run.
 

@@ -7,18 +7,18 @@ The figures below come from ``signoff sim signoff/squall.toml statics --corner t
 Figure                                     Value
 =========================================  ===================
 Usable samples                             200 of 200
-Offset sigma, channel 8                    5.82 mV
-Offset sigma, least and greatest channel   5.46 to 6.28 mV
-Offset sigma, pooled over the 15 channels  5.85 mV
-DNL, median and worst                      0.321 and 0.671 LSB
-INL, median and worst                      0.280 and 0.505 LSB
-Samples with DNL within 0.65 LSB           99.5 %
-Samples with INL within 0.5 LSB            99.5 %
-Samples within both                        99.0 %
+Offset sigma, channel 8                    4.56 mV
+Offset sigma, least and greatest channel   4.23 to 5.19 mV
+Offset sigma, pooled over the 15 channels  4.62 mV
+DNL, median and worst                      0.257 and 0.531 LSB
+INL, median and worst                      0.224 and 0.432 LSB
+Samples with DNL within 0.65 LSB           100.0 %
+Samples with INL within 0.5 LSB            100.0 %
+Samples within both                        100.0 %
 =========================================  ===================
 
 .. image:: yield.png
 
-Samples outside a limit: 166 (DNL 0.470, INL 0.505 LSB), 191 (DNL 0.671, INL 0.415 LSB).
+Samples outside a limit: none.
 
 Samples that gave no figures: none.
