@@ -113,7 +113,7 @@ Curves
 
 .. image:: converter_spectrum.png
 
-Output spectrum of the 64 codes of the converter at typical, on transistors, from the ``.ci/run`` of commit fc5be97 (``python3 -m squall.plot``).
+Output spectrum of the 64 codes of the converter at typical, on transistors, from the ``.ci/run`` of commit 427f95e (``python3 -m squall.plot``).
 
 .. image:: sndr_amplitude.png
 
@@ -135,7 +135,7 @@ DNL and INL of the first mismatch sample of the statics bench at typical, from t
 
 Worst DNL and INL of each of 200 mismatch samples at typical, from the model fed with each sample's transistor offsets and taps (``make yield`` with the circuit and layout of commit 427f95e, written up in ``doc/yield.rst``). Every sample lies within both limits, the worst at 0.531 LSB of DNL and 0.432 LSB of INL, and the offset sigma of channel 8 is 4.56 mV.
 
-The curves of the model are drawn by ``make curves`` from the parameters that the ``model`` bench of the ``.ci/run`` of commit fc5be97 wrote beside its run (``model.json``), and from the first statics sample of the same run.
+The curves of the model are drawn by ``make curves`` from the parameters that the ``model`` bench of the ``.ci/run`` of commit 427f95e wrote beside its run (``model.json``), and from the first statics sample of the same run.
 
 Layout
 ------

@@ -4,7 +4,7 @@ Runs
 The CI run
 ----------
 
-The table of results in the README comes from ``.ci/run`` on a clean clone of commit fc5be97. It ran ``signoff run signoff/squall.toml`` at the sign-off corners typical, slow and fast, and at the project's own corner fs, which the datasheet defines (section Operating conditions). The verdict was SIGNOFF OPEN, with 40 of 41 rows and the 4 planted faults passed, and the one row that failed is in ``signoff/pending``. ``signoff run signoff/tha.toml`` in the same run ended with SIGNOFF PASS. signoff's table marks the rows of ``signoff/squall.toml`` "on the schematic", and its notes name every block but tha as simulated from its SPICE netlist.
+The table of results in the README comes from ``.ci/run`` on a clean clone of commit 427f95e, with a copy of ``shared/`` beside it and an empty HOME. It ran ``signoff run signoff/squall.toml`` at the sign-off corners typical, slow and fast, and at the project's own corner fs, which the datasheet defines (section Operating conditions). The verdict was SIGNOFF OPEN, with 46 of 47 rows and the 4 planted faults passed. The one row that failed, ``code_error`` at fast, is in ``signoff/pending`` as out of reach with three recorded attempts. signoff's table marks the rows of ``signoff/squall.toml`` "on the schematic", and its notes name every block but tha as simulated from its SPICE netlist. An earlier run of commit 44d3e03, whose cells are the same, gave a byte-identical ``values.csv``.
 
 The design's own rows
 ---------------------
@@ -42,6 +42,23 @@ encoder flow                                                              40 min
 ========================================================================  ========  ==========  ============  ==========  =====
 
 The encoder bench (2 min time-out) ended too soon for the half-second sampling to catch it in this run. In the run of commit f0ff421 it took 3 s. The planted faults reran the follower at four corners twice (51 and 46 s) and the ladder at four corners (86 s). The processes in the project's root (the package install, the unit tests, the post scripts and the model's Python) took 127 s in all. The whole of ``.ci/run`` took 19 minutes 58 seconds of wall time and 105.4 minutes of CPU (``/usr/bin/time``). Each bench's time-out is at least four times its CPU time on a machine 2.5 times slower.
+
+The ``.ci/run`` of commit 427f95e ran while ``make yield`` and ``make sweep-trk`` used another 8 of the machine's cores, so its CPU times below, read the same way, are higher than on an idle machine and serve as upper bounds. Its wall time says nothing of an idle run.
+
+========================================================================  ========  ==========  ============  ==========  =====
+Bench, commit 427f95e, loaded machine                                     Time-out  typical     slow          fast        fs
+========================================================================  ========  ==========  ============  ==========  =====
+converter                                                                 40 min    250 s       248 s         238 s       241 s
+tha                                                                       80 min    479 s       522 s         466 s       473 s
+tha_mismatch, one sample                                                  30 min                147 to 159 s
+startup                                                                   75 min                495 s
+model (the converter and the block runs, without the model's own Python)  90 min    483 s
+follower                                                                  30 min    18 s        17 s          15 s        18 s
+ladder                                                                    30 min    31 s        34 s          29 s        31 s
+clkgen                                                                    30 min    54 s        56 s          53 s        55 s
+statics, one sample, all three corners                                    5 min     15 to 21 s
+encoder flow                                                              40 min    179 s
+========================================================================  ========  ==========  ============  ==========  =====
 
 Longer runs
 -----------
