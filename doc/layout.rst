@@ -39,7 +39,7 @@ The nets that join the halves cross the axis in three bands, each under 2.6 um t
 Sign-off
 --------
 
-``signoff/tha.toml`` signs the cell off. The kit's KLayout deck and Magic find no DRC error, netgen matches the cell to ``cells/tha.sp``, and the tha bench runs on the extracted netlist at typical, slow and fast. In the ``.ci/run`` of commit fc5be97 that bench gave the same SFDR at those corners as the tha bench of ``signoff/squall.toml``, which the table of results in the README lists. The planted fault of ``signoff/tha.toml`` leaves the dummy gates unconnected, and LVS fails on it.
+``signoff/tha.toml`` signs the cell off. The kit's KLayout deck and Magic find no DRC error, netgen matches the cell to ``cells/tha.sp``, and the tha bench runs on the extracted netlist at typical, slow and fast. In the ``.ci/run`` of commit 427f95e that bench gave the same SFDR at those corners as the tha bench of ``signoff/squall.toml`` (48.35, 42.79 and 47.67 dB), which the table of results in the README lists, and the configuration ended with SIGNOFF PASS. The planted fault of ``signoff/tha.toml`` leaves the dummy gates unconnected, and LVS fails on it.
 
 ``signoff/squall.toml`` gives tha its layout, so every bench there runs the extracted track-and-hold. The planted faults of the follower change ``cells/tha.sp`` and ``layout/tha.py`` together, and ``make gds`` redraws the cell in the faulted copy.
 

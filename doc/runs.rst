@@ -4,7 +4,7 @@ Runs
 The CI run
 ----------
 
-The table of results in the README comes from ``.ci/run`` on a clean clone of commit 427f95e, with a copy of ``shared/`` beside it and an empty HOME. It ran ``signoff run signoff/squall.toml`` at the sign-off corners typical, slow and fast, and at the project's own corner fs, which the datasheet defines (section Operating conditions). The verdict was SIGNOFF OPEN, with 46 of 47 rows and the 4 planted faults passed. The one row that failed, ``code_error`` at fast, is in ``signoff/pending`` as out of reach with three recorded attempts. signoff's table marks the rows of ``signoff/squall.toml`` "on the schematic", and its notes name every block but tha as simulated from its SPICE netlist. An earlier run of commit 44d3e03, whose cells are the same, gave a byte-identical ``values.csv``.
+The table of results in the README comes from ``.ci/run`` on a clean clone of commit 427f95e, with a copy of ``shared/`` beside it and an empty HOME. It ran ``signoff run signoff/squall.toml`` at the sign-off corners typical, slow and fast, and at the project's own corner fs, which the datasheet defines (section Operating conditions). The verdict was SIGNOFF OPEN, with 46 of 47 rows and the 4 planted faults passed. The one row that failed, ``code_error`` at fast, is in ``signoff/pending`` as out of reach with three recorded attempts. signoff's table marks the rows of ``signoff/squall.toml`` "on the schematic", and its notes name every block but tha as simulated from its SPICE netlist. ``signoff run signoff/tha.toml`` in the same run ended with SIGNOFF PASS. An earlier run of commit 44d3e03, whose cells are the same, gave a byte-identical ``values.csv``.
 
 The design's own rows
 ---------------------
