@@ -43,7 +43,7 @@ encoder flow                                                              40 min
 
 The encoder bench (2 min time-out) ended too soon for the half-second sampling to catch it in this run. In the run of commit f0ff421 it took 3 s. The planted faults reran the follower at four corners twice (51 and 46 s) and the ladder at four corners (86 s). The processes in the project's root (the package install, the unit tests, the post scripts and the model's Python) took 127 s in all. The whole of ``.ci/run`` took 19 minutes 58 seconds of wall time and 105.4 minutes of CPU (``/usr/bin/time``). Each bench's time-out is at least four times its CPU time on a machine 2.5 times slower.
 
-The ``.ci/run`` of commit 427f95e ran while ``make yield`` and ``make sweep-trk`` used another 8 of the machine's cores, so its CPU times below, read the same way, are higher than on an idle machine and serve as upper bounds. Its wall time says nothing of an idle run.
+The ``.ci/run`` of commit 427f95e ran while ``make yield`` and ``make sweep-trk`` used another 8 of the machine's cores, so its CPU times below, read the same way, are higher than on an idle machine and serve as upper bounds. The whole run took 36 min 3 s of wall time and 134 CPU-minutes (``/usr/bin/time``), which says nothing of an idle run.
 
 ========================================================================  ========  ==========  ============  ==========  =====
 Bench, commit 427f95e, loaded machine                                     Time-out  typical     slow          fast        fs
