@@ -18,63 +18,63 @@ This file is written by ``make sweep-trk`` (``squall/sweep_trk.py``). Do not edi
    * - 5
      - 16
      - 83.2
-     - -2.5
-     - 20.68
-     - 6.15
-     - 56.0
+     - -2.3
+     - 22.31
+     - -31.28
+     - 43.5
    * - 5
      - 20
      - 83.2
-     - 11.6
-     - 10.21
-     - 3.80
-     - 56.1
+     - 11.9
+     - 11.64
+     - -34.07
+     - 43.6
    * - 5
      - 24
      - 83.2
-     - 25.7
-     - 0.17
-     - 1.48
-     - 55.1
+     - 26.0
+     - 1.16
+     - -36.78
+     - 43.5
    * - 10
      - 16
      - 53.3
-     - 14.4
-     - 21.61
-     - 8.05
-     - 55.4
+     - 14.7
+     - 23.57
+     - -29.61
+     - 44.5
    * - 10 (nominal)
      - 20
      - 53.3
-     - 28.6
-     - 11.02
-     - 5.59
-     - 55.8
+     - 29.0
+     - 11.47
+     - -34.28
+     - 44.9
    * - 10
      - 24
-     - 53.3
-     - 42.6
-     - 0.63
-     - 3.15
-     - 56.4
+     - 53.2
+     - 43.0
+     - 2.22
+     - -35.38
+     - 44.6
    * - 20
      - 16
-     - 43.8
-     - 11.7
-     - 22.55
-     - 8.82
-     - 55.1
+     - 43.9
+     - 12.0
+     - 24.77
+     - -28.58
+     - 44.6
    * - 20
      - 20
-     - 43.8
-     - 26.0
-     - 12.03
-     - 6.35
-     - 55.3
+     - 43.9
+     - 26.3
+     - 14.02
+     - -31.52
+     - 44.7
    * - 20
      - 24
-     - 43.8
-     - 40.0
-     - 1.63
-     - 3.96
-     - 56.8
+     - 43.9
+     - 40.3
+     - 3.50
+     - -34.37
+     - 44.9
