@@ -44,7 +44,7 @@ Condition                              Range
 =====================================  ==============================================
 Supply                                 1.71 to 1.89 V
 Temperature                            -40 to 85 C
-Input band                             800 to 822 MHz (folds to 0 to 22 MHz)
+Input band                             800 to 822 MHz (folds to 0 to 22 MHz, with less gain below 1.5 MHz, see Characteristics)
 Input source                           50 ohm a side
 Input common mode                      0.43 V
 Full scale                             0.8 Vpp differential (0.2 V peak a side), with a held gain of 0.97 to 1.03 at 809.375 MHz
@@ -63,7 +63,7 @@ The table gives every row of the specification and every row of the design's own
 
 .. include:: datasheet_rows.rst
 
-One row is not met. The code error at the latch edge is 14.87 mV at fast against its 12.5 mV row (11.89 mV at typical), and ``code_error`` stands in ``signoff/pending`` as out of reach after three recorded attempts (the design failures describe them). At 85 C the follower still approaches the held level at the latch edge, and the preamps, whose outputs are reset at the sample, cannot forget that approach in 2.5 ns with a gain of 2. The preamplifier gain is 1.84 to 2.18 at the sign-off corners and fs. The held gain at 809.375 MHz is 0.966 to 1.026, so a full-scale input reaches codes 0 and 15 at every corner. The SNDR stretch row is met at every corner and the SFDR stretch row at typical only, because the held-gain rows bind.
+One row is not met. The code error at the latch edge is 14.87 mV at fast against its 12.5 mV row (11.89 mV at typical), and ``code_error`` stands in ``signoff/pending`` as out of reach after three recorded attempts (the design failures describe them). At 85 C the follower still approaches the held level at the latch edge, and the preamps, whose outputs are reset at the sample, cannot forget that approach in 2.5 ns with a gain of 2. The preamplifier gain is 1.84 to 2.18 at the sign-off corners and fs. The held gain at 809.375 MHz is 0.966 to 1.026, so a full-scale input reaches codes 0 and 15 at every corner. The SNDR stretch row is met at every corner and the SFDR stretch row at typical only, because the held-gain rows bind. The follower gain row is taken at 10 MHz. Below about 1.5 MHz after folding (inputs from 800 to about 801.5 MHz, and DC inputs) the extra devices' AC-coupled gates give no boost, so the follower gain is that of the plain follower, 0.90 to 0.93, and the held gain is lower by as much.
 
 Track-and-hold distortion
 -------------------------

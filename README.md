@@ -26,7 +26,7 @@ The figures come from the `.ci/run` of commit 427f95e on a clean clone, whose ve
 | Track-and-hold SFDR at the held output | at least 40 dB (48 dB stretch) | 48.35 dB | 42.79 dB | 47.67 dB | 44.86 dB | tha |
 | Held gain at 809.375 MHz, the design's own row | 0.95 to 1.03 | 1.003 | 0.966 | 1.026 | 1.011 | tha |
 | Lowest and highest code at full scale, the design's own rows | 0 and 15 | 0 and 15 | 0 and 15 | 0 and 15 | 0 and 15 | converter |
-| Follower small-signal gain | at least 0.95 | 0.992 | 1.001 | 0.981 | 0.992 | follower |
+| Follower small-signal gain at 10 MHz | at least 0.95 | 0.992 | 1.001 | 0.981 | 0.992 | follower |
 | Follower and well bias start-up | at most 2000 ns at slow | | 255 ns | | | startup |
 | Comparator offset sigma, channel 8, 20 samples | at most 8 mV | 5.61 mV | 6.17 mV | 5.48 mV | | statics |
 | DNL from the model, worst of 20 samples | at most 0.65 LSB | 0.454 LSB | | | | statics |
